@@ -1,0 +1,43 @@
+LIPCOM delay at 30 mV overdrive, 1.0 V common mode, into 200 fF
+.include spice/lipcom.sp
+.param vdd=1.2 vth=1.0 overdrive=30m
+
+vsup vdd 0 {vdd}
+vdig vdig 0 {vdd}
+iref vdd iref 1u
+
+* threshold and a step of the input from 30 mV above to 30 mV below it and back
+vthr vth_src 0 {vth}
+rth vth_src vth 2k
+vin in_src 0 pwl(0 {vth+overdrive} 2u {vth+overdrive} 2.002u {vth-overdrive} 3u {vth-overdrive} 3.002u {vth+overdrive})
+rin in_src in 2k
+
+* word at level +1/2, normal mode
+vlow low 0 0
+vhigh high 0 {vdd}
+xtrim trim_en low vdig 0 sg13g2_buf_1
+xsgn sgn high vdig 0 sg13g2_buf_1
+xm0 mag0 low vdig 0 sg13g2_buf_1
+xm1 mag1 low vdig 0 sg13g2_buf_1
+xm2 mag2 low vdig 0 sg13g2_buf_1
+xm3 mag3 low vdig 0 sg13g2_buf_1
+xm4 mag4 low vdig 0 sg13g2_buf_1
+xhalf half high vdig 0 sg13g2_buf_1
+
+xdut in vth iref trim_en sgn mag0 mag1 mag2 mag3 mag4 half trig cmp vdd 0 lipcom
+cload trig 0 200f
+
+.tran 0.1n 4u 0 0.5n
+.meas tran rise_ns trig v(in) val=vth fall=1 targ v(trig) val='vdd/2' rise=1
+.meas tran fall_ns trig v(in) val=vth rise=1 targ v(trig) val='vdd/2' fall=1
+
+.control
+run
+let worst = rise_ns
+if fall_ns > rise_ns
+  let worst = fall_ns
+end
+let delay_ns = worst * 1e9
+print delay_ns
+.endc
+.end

@@ -1,0 +1,38 @@
+"""Trim step bench: the input that balances the stage-1 outputs at each of the 64 levels."""
+
+import sys
+
+import measure
+from fixture import Bench
+
+
+def levels():
+    """(sgn, mag) from level -31.5 up to +31.5."""
+    return [(0, mag) for mag in range(31, -1, -1)] + [(1, mag) for mag in range(32)]
+
+
+def main():
+    bench = Bench("step")
+    span = 0.045
+    balance = []
+    for sgn, mag in levels():
+        bench.word(sgn=sgn, mag=mag, half=1)
+        vin, _ = bench.sweep(bench.vth - span, bench.vth + span, 0.5e-3)
+        difference = [p - n for p, n in zip(bench.spice.vector("xdut.trim_p"), bench.spice.vector("xdut.trim_n"))]
+        balance.append(measure.crossing(vin, difference, 0.0, rising=False))
+
+    # each level up acts as a rise of in, so the balancing input falls by one step
+    steps = [1e3 * (before - after) for before, after in zip(balance, balance[1:])]
+    widest = max(range(len(steps)), key=steps.__getitem__)
+    print(f"centre_mv = {steps[31]:.4f}")
+    print(f"widest_step = {widest}")
+    print(f"min_mv = {min(steps):.4f}")
+    print(f"max_mv = {max(steps):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasurementError, RuntimeError) as error:
+        print(f"step bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
