@@ -30,15 +30,14 @@ xdut in vth iref trim_en sgn mag0 mag1 mag2 mag3 mag4 half trig cmp vdd 0 lipcom
 cload trig 0 200f
 
 * the one commanded edge (trig rising near 13 us) is taken off the count
-.tran 1n 25u 0 5n
-.meas tran noise_max max v(in_src,in_clean) from=2u to=25u
-.meas tran noise_min min v(in_src,in_clean) from=2u to=25u
 
 .control
-run
+tran 1n 25u 0 5n
+let noise_max = vecmax(v(in_src) - v(in_clean))
+let noise_min = vecmin(v(in_src) - v(in_clean))
 let high = v(trig) gt (v(vdd)[0] / 2)
 let points = length(high)
-let edges = mean(abs(high[1,points-1] - high[0,points-2])) * (points - 1)
+let edges = floor(mean(abs(high[1,points-1] - high[0,points-2])) * (points - 1) + 0.5)
 let toggles = edges - 1
 print noise_max noise_min toggles
 .endc

@@ -27,15 +27,16 @@ xhalf half high vdig 0 sg13g2_buf_1
 xdut in vth iref trim_en sgn mag0 mag1 mag2 mag3 mag4 half trig cmp vdd 0 lipcom
 cload trig 0 200f
 
-.tran 0.1n 4u 0 0.5n
-.meas tran rise_ns trig v(in) val=vth fall=1 targ v(trig) val='vdd/2' rise=1
-.meas tran fall_ns trig v(in) val=vth rise=1 targ v(trig) val='vdd/2' fall=1
 
 .control
-run
-let worst = rise_ns
-if fall_ns > rise_ns
-  let worst = fall_ns
+tran 0.1n 4u 0 0.5n
+let threshold = v(vth)[0]
+let half_supply = v(vdd)[0] / 2
+meas tran rise_s trig v(in) val=$&threshold fall=1 targ v(trig) val=$&half_supply rise=1
+meas tran fall_s trig v(in) val=$&threshold rise=1 targ v(trig) val=$&half_supply fall=1
+let worst = rise_s
+if fall_s > rise_s
+  let worst = fall_s
 end
 let delay_ns = worst * 1e9
 print delay_ns

@@ -16,7 +16,8 @@ rin in_src in 2k noisy=0
 * word at level +1/2, normal mode
 vlow low 0 0
 vhigh high 0 {vdd}
-xtrim trim_en low vdig 0 sg13g2_buf_1
+vtrim trim_in 0 0
+xtrim trim_en trim_in vdig 0 sg13g2_buf_1
 xsgn sgn high vdig 0 sg13g2_buf_1
 xm0 mag0 low vdig 0 sg13g2_buf_1
 xm1 mag1 low vdig 0 sg13g2_buf_1
@@ -28,13 +29,22 @@ xhalf half high vdig 0 sg13g2_buf_1
 xdut in vth iref trim_en sgn mag0 mag1 mag2 mag3 mag4 half trig cmp vdd 0 lipcom
 cload trig 0 200f
 
-* output noise integrated 1 kHz to 10 GHz, over the low-frequency gain to the same node
+* output noise integrated 1 kHz to 10 GHz, over the low-frequency gain to the same node.
+* The second run is in trim mode, where in is off the pair; its noise over the normal-mode
+* gain is what each trim decision sees before the vote.
 .control
+op
+let supply = v(vdd)
 ac lin 1 1k 1k
-let gain = mag(v(xdut.xcore.out2p, xdut.xcore.out2n))[0]
+let gain = mag(v(xdut.xcore.out2p, xdut.xcore.out2n))
 noise v(xdut.xcore.out2p, xdut.xcore.out2n) vin dec 20 1k 10g
 setplot noise2
 let noise_mv = onoise_total / ac1.gain * 1e3
 print ac1.gain noise_mv
+alter vtrim dc = $&op1.supply
+noise v(xdut.xcore.out2p, xdut.xcore.out2n) vin dec 20 1k 10g
+setplot noise4
+let trim_noise_mv = onoise_total / ac1.gain * 1e3
+print trim_noise_mv
 .endc
 .end

@@ -27,11 +27,10 @@ xdut in vth iref trim_en sgn mag0 mag1 mag2 mag3 mag4 half trig cmp vdd 0 lipcom
 cload trig 0 200f
 
 * idle current from a transient, since an operating point can hide a latch left half-way
-.tran 5n 4u 0 20n
-.meas tran supply_a avg i(vsup) from=2u to=4u
 
 .control
-run
+tran 5n 4u 0 20n
+meas tran supply_a avg i(vsup) from=2u to=4u
 let power_uw = -supply_a * v(vdd)[0] * 1e6
 print power_uw
 .endc

@@ -32,27 +32,26 @@ xdut in vth iref trim_en sgn mag0 mag1 mag2 mag3 mag4 half trig cmp vdd 0 lipcom
 cload trig 0 200f
 
 * trig sampled at the end of each pulse and of the gap after it
-.tran 0.2n 5.6u 0 1n
-.meas tran below1 find v(trig) at=2.2u
-.meas tran gap1 find v(trig) at=2.58u
-.meas tran above1 find v(trig) at=2.8u
-.meas tran below2 find v(trig) at=3.4u
-.meas tran gap2 find v(trig) at=3.78u
-.meas tran above2 find v(trig) at=4.0u
-.meas tran below3 find v(trig) at=4.6u
-.meas tran gap3 find v(trig) at=4.98u
-.meas tran above3 find v(trig) at=5.2u
-.meas tran start find v(trig) at=1.98u
 
 .control
-run
+tran 0.2n 5.6u 0 1n
+meas tran below1 find v(trig) at=2.2u
+meas tran gap1 find v(trig) at=2.58u
+meas tran above1 find v(trig) at=2.8u
+meas tran below2 find v(trig) at=3.4u
+meas tran gap2 find v(trig) at=3.78u
+meas tran above2 find v(trig) at=4.0u
+meas tran below3 find v(trig) at=4.6u
+meas tran gap3 find v(trig) at=4.98u
+meas tran above3 find v(trig) at=5.2u
+meas tran start find v(trig) at=1.98u
 let half_supply = v(vdd)[0] / 2
 let missed = (below1 lt half_supply) + (below2 lt half_supply) + (below3 lt half_supply)
 let wrong = (gap1 gt half_supply) + (gap2 gt half_supply) + (gap3 gt half_supply) + (start gt half_supply)
 let wrong = wrong + (above1 gt half_supply) + (above2 gt half_supply) + (above3 gt half_supply)
 let high = v(trig) gt half_supply
 let points = length(high)
-let edges = mean(abs(high[1,points-1] - high[0,points-2])) * (points - 1)
+let edges = floor(mean(abs(high[1,points-1] - high[0,points-2])) * (points - 1) + 0.5)
 let extra = abs(edges - 6)
 let errors = missed + wrong + extra
 print missed wrong edges errors

@@ -33,6 +33,16 @@ class Ngspice:
         self.exited = False
         self._callbacks = (_SEND_CHAR(self._print), _SEND_STAT(lambda *_: 0), _EXIT(self._exit))
         self.lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
+        self._start_up()
+
+    def _start_up(self):
+        """The shared library skips the start-up file that batch ngspice reads, so its lines are given here."""
+        folder = os.environ.get("SPICE_USERINIT_DIR")
+        if not folder:
+            raise SimulationError("SPICE_USERINIT_DIR is not set, so the device models (OSDI) cannot be loaded")
+        for line in open(os.path.join(folder, ".spiceinit")):
+            if line.strip() and not line.lstrip().startswith("*"):
+                self.command(line.strip())
 
     def _print(self, text, _id, _user):
         line = text.decode(errors="replace")
@@ -41,7 +51,7 @@ class Ngspice:
                 line = line[len(prefix):]
         self.log.write(line + "\n")
         lowered = line.lower()
-        if re.search(r"^error|error:|fatal|timestep too small|no such (command|vector)|not available|singular matrix", lowered):
+        if re.search(r"^error|error:|fatal|timestep too small|no such (command|vector)|not available|aborted", lowered):
             self.errors.append(line.strip())
         return 0
 

@@ -11,15 +11,27 @@ def levels():
     return [(0, mag) for mag in range(31, -1, -1)] + [(1, mag) for mag in range(32)]
 
 
+def balanced_input(bench, low, high):
+    """The input at which the stage-1 outputs are equal, from a sweep of in over low to high."""
+    vin, _ = bench.sweep(low, high, 0.5e-3)
+    difference = [p - n for p, n in zip(bench.spice.vector("xdut.trim_p"), bench.spice.vector("xdut.trim_n"))]
+    return measure.crossing(vin, difference, 0.0, rising=False)
+
+
 def main():
     bench = Bench("step")
-    span = 0.045
     balance = []
     for sgn, mag in levels():
         bench.word(sgn=sgn, mag=mag, half=1)
-        vin, _ = bench.sweep(bench.vth - span, bench.vth + span, 0.5e-3)
-        difference = [p - n for p, n in zip(bench.spice.vector("xdut.trim_p"), bench.spice.vector("xdut.trim_n"))]
-        balance.append(measure.crossing(vin, difference, 0.0, rising=False))
+        if balance:
+            # a short sweep about the point one step on from the last, the whole span if that misses
+            guess = balance[-1] - (balance[-1] - balance[-2] if len(balance) > 1 else 0.8e-3)
+            try:
+                balance.append(balanced_input(bench, guess - 2e-3, guess + 2e-3))
+                continue
+            except measure.MeasurementError:
+                pass
+        balance.append(balanced_input(bench, bench.vth - 0.045, bench.vth + 0.045))
 
     # each level up acts as a rise of in, so the balancing input falls by one step
     steps = [1e3 * (before - after) for before, after in zip(balance, balance[1:])]

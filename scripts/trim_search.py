@@ -46,13 +46,13 @@ def main():
 
     # last two decisions again as timed transients from the word before them
     late = 0
-    for before, trial in zip(trials[-3:-1], trials[-2:]):
+    for late_index, (before, trial) in enumerate(zip(trials[-3:-1], trials[-2:])):
         trial_sgn, trial_mag, _, reading = trial
         bench.switch(word_bits(trim_en=1, sgn=before[0], mag=before[1]), word_bits(trim_en=1, sgn=trial_sgn, mag=trial_mag))
         bench.spice.command(f"tran 5n {DECISION_TIME + 20e-9:.6g} 0 20n")
         timed = int(bench.spice.value("cmp") > bench.vdd / 2)
         residual = abs(residuals[(trial_sgn, trial_mag)]) / gain
-        print(f"decision_{trial_mag:02d}_residual_mv = {residual * 1e3:.4f}")
+        print(f"decision{5 + late_index}_residual_mv = {residual * 1e3:.4f}")
         if timed != reading and residual > RESOLUTION:
             late += 1
 

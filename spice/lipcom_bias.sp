@@ -1,0 +1,106 @@
+* LIPCOM bias generator
+.subckt lipcom_bias iref ib1 ib2 ib3 vbu vbuc vdd vss
+
+* beta multiplier, K = 4
+* xm2 is cascoded because these devices gain 4 to 5 % of current per 100 mV of drain voltage, even at long L,
+* which made the core current follow the supply. xmc1 stacks on the xm1 diode and holds the drain of xm2
+* about 75 mV above vbn, close to the drain voltage of xm1.
+xmc1 vbnc vbnc vbn vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 1/8 of xmc2 in W/L
+xm1 vbn vbn vss vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ W/L 20 keeps 2 uA in weak inversion
+xmc2 vbpc vbnc nmid vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ same as xm1, low gate drive
+xm2a nmid vbn degen vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ four copies of xm1 for K
+xm2b nmid vbn degen vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xm2c nmid vbn degen vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xm2d nmid vbn degen vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xrb degen vss vss rppd w=1u l=83u b=0 $ R_b, 21 kOhm for 2 uA at 27 C
+
+* pMOS cascode diode
+* The drop across xrc sets the cascode gate, so the mirror devices keep about 0.2 V across them without a second bias branch.
+xpm1 pmid1 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ strong inversion for matching
+xpc1 vbp vbpc pmid1 vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide, low gate drive
+xrc vbp vbpc vss rppd w=0.5u l=175u b=0 $ 90 kOhm, 0.18 V at 2 uA
+
+* pMOS leg into the nMOS diode
+xpm2 pmid2 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpc2 vbnc vbpc pmid2 vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* start-up
+* The pull-up always conducts (40 to 70 nA), so the core cannot rest at zero current at any ramp rate.
+* Once vbn is up, xns2 holds kick within a few mV of vss and xns1 is off.
+xps1 kick vss pullup vdd sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, long pull-up
+xps2 pullup vss vdd vdd sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xns2 kick vbn vss vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ copy of xm1, far stronger than the pull-up
+xns1 vbp kick vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow and long, low leakage once off
+
+* stage bias outputs, 1:1 with the core
+xpm3 pmid3 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpc3 ib1 vbpc pmid3 vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpm4 pmid4 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpc4 ib2 vbpc pmid4 vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpm5 pmid5 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpc5 ib3 vbpc pmid5 vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* iref mirror, 23 legs
+* We take the cascode gate from iref itself: the wide diode xnb carries the reference current above the legs,
+* so no second branch is needed and vbuc follows vbu across corners. A DAC leg is one xnc and one xnm,
+* so I_unit = 2/23 of iref (87 nA). The leg count here retunes the step.
+* iref and vbuc are one node in effect; xrin only gives each port its own net.
+xrin iref vbuc vss rppd w=1u l=10u b=0
+xnb vbuc vbuc vbu vss sg13_lv_nmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ wide, leaves about 0.11 V across the reference cascodes
+xnc1 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ DAC leg cascode
+xnc2 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc3 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc4 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc5 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc6 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc7 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc8 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc9 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc10 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc11 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc12 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc13 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc14 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc15 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc16 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc17 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc18 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc19 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc20 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc21 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc22 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc23 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm1 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ DAC leg sink, long for matching
+xnm2 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm3 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm4 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm5 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm6 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm7 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm8 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm9 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm10 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm11 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm12 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm13 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm14 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm15 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm16 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm17 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm18 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm19 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm20 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm21 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm22 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm23 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* wire loads
+xcw1 vbn vss cparasitic c=2f
+xcw2 vbp vss cparasitic c=2f
+xcw3 vbpc vss cparasitic c=2f
+xcw4 degen vss cparasitic c=2f
+xcw7 vbnc vss cparasitic c=2f
+xcw8 nmid vss cparasitic c=2f
+xcw5 kick vss cparasitic c=2f
+xcw6 refmid vss cparasitic c=2f
+.ends lipcom_bias
