@@ -18,10 +18,13 @@ def deck(vdd, vth):
 .include {ROOT}/spice/lipcom.sp
 .param vdd={vdd} vth={vth}
 
-* supplies and reference; the word drivers have their own supply
+* supplies and reference; the word drivers have their own supply, and the reference
+* source has the output capacitance of a real one, without which a ramp can stop on a
+* timestep too small at the iref node
 vsup vdd 0 {{vdd}}
 vdig vdig 0 {{vdd}}
 iref vdd iref 1u
+cref iref 0 100f
 
 * threshold and input, each through 2 kOhm
 vthr vth_src 0 {{vth}}

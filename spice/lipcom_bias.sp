@@ -40,10 +40,10 @@ xpc4 ib2 vbpc pmid4 vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u 
 xpm5 pmid5 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpc5 ib3 vbpc pmid5 vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* iref mirror, 23 legs
+* iref mirror, 22 legs
 * We take the cascode gate from iref itself: the wide diode xnb carries the reference current above the legs,
 * so no second branch is needed and vbuc follows vbu across corners. A DAC leg is one xnc and one xnm,
-* so I_unit = 2/23 of iref (87 nA). The leg count here retunes the step.
+* so I_unit = 2/22 of iref (91 nA). The leg count here retunes the step.
 * iref and vbuc are one node in effect; xrin only gives each port its own net.
 xrin iref vbuc vss rppd w=1u l=10u b=0
 xnb vbuc vbuc vbu vss sg13_lv_nmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ wide, leaves about 0.11 V across the reference cascodes
@@ -69,7 +69,6 @@ xnc19 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1
 xnc20 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnc21 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnc22 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc23 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnm1 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ DAC leg sink, long for matching
 xnm2 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnm3 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -92,7 +91,6 @@ xnm19 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1
 xnm20 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnm21 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnm22 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm23 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wire loads
 xcw1 vbn vss cparasitic c=2f

@@ -1,0 +1,111 @@
+# LIPCOM
+
+LIPCOM is a per-channel trigger comparator with hysteresis and an on-chip offset trim for a
+silicon-photomultiplier readout chip, in IHP SG13G2 at 1.2 V. It compares the negative-going
+preamplifier pulse with a threshold and raises a CMOS trigger while the input is below it. A
+sign-magnitude current DAC in the first-stage loads, set by a successive-approximation search,
+trims the residual input offset to at most 1 mV.
+
+```
+ in  --[input switch]--> stage 1 --> stage 2 --> stage 3 --+-- cmp_n --> NOR --> trig (200 fF)
+ vth ------'  ^           ^ rppd loads           ^         |             ^
+              | trim_en   | trim_p, trim_n       | hysteresis off        | trim_en, stretched 100 ns
+              |           |                      | in trim mode          |   on its falling edge
+              |        current DAC <-- sgn, mag[4:0], half --+           |
+              |                                              |     kit inverter (cmp)
+              |                     trim search (SystemVerilog) <------+ <-- clk, rst_n, trim_en; --> done
+ bias: constant-gm core (rppd R_b) --> stage tails; iref --> low-voltage cascode mirror --> DAC unit
+```
+
+The three stages form the usual continuous-time comparator with internal positive feedback:
+two resistively loaded nMOS pairs in weak inversion, then a pair whose cross-coupled pMOS load
+gives the hysteresis. The stage tails come from a self-biased constant-gm core, so every gain is
+a ratio of rppd resistors and the hysteresis at the input holds over temperature. The DAC unit is
+a fixed fraction of iref, so one trim step (I_unit/gm1) moves only with the rppd sheet. In trim
+mode both input gates see vth, the switched half of the cross-coupled load is off, and the
+search reads the comparator through a kit inverter. Each of its six decisions waits 256 clocks
+and is a majority vote over the last 127 of them.
+
+## Results
+
+Every figure below is from the schematic netlists (stages one to three are not drawn yet), from
+`signoff sim signoff/lipcom.toml BENCH --corner CORNER`, one bench at a time at tt, slow_cold and
+fast_hot. The step and trim rows were run with the DAC unit at 2/22 of iref (the commit that
+brings this file); the other rows were run on commit 78529be, where the unit was 2/23 of iref,
+and were not run again before this file was written, so for them the table of the `make check`
+run is the record. The trim rows are 20 mismatch samples at each corner. `make check` runs every row on each landing and
+leaves the full table in `build/signoff/lipcom/spec/table.md`.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| delay at 30 mV overdrive, 1.08 to 1.32 V | at most 25 ns | 11.93 ns | 13.43 ns | 10.51 ns | met |
+| hysteresis, vth 0.75 and 1.0 V, 1.08 to 1.32 V | 4 to 9 mV | 5.86 to 6.36 mV | 4.16 to 4.36 mV | 7.33 to 8.48 mV | met |
+| trigger errors over the threshold range | 0 | 0 | 0 | 0 | met |
+| offset after trim, worst of 20 samples | at most 1.0 mV | 0.85 mV | 0.80 mV | 0.93 mV | met |
+| trim range, worst of 20 samples | at least 20 mV | 22.9 mV | 25.0 mV | 20.2 mV | met |
+| power with full-scale trim | at most 140 uW | 53.4 uW | | | met |
+| smallest trim step, vth 0.75 and 1.0 V | at least 0.65 mV | 0.738 mV | 0.803 mV | 0.654 mV | met |
+| largest trim step, vth 0.75 and 1.0 V | at most 1.0 mV | 0.867 mV | 1.077 mV | 0.715 mV | missed at slow_cold |
+| chatter, toggles with +-3 mV noise inside the band | 0 | 0 | 0 | 0 | met |
+| start-up settling, 1 and 100 us ramps | at most 20 us | 0.49 us | 1.02 us | 0.15 us | met |
+| whole circuit with the search in the loop | 0 errors | 0 | 0 | 0 | met |
+| model trip points against the extracted core | within 0.5 mV | | | | not built |
+| offset sigma before trim (stretch) | at most 3 mV | 3.15 mV | 3.16 mV | 3.32 mV | missed |
+| input-referred noise from .noise (stretch) | at most 0.3 mV | 0.179 mV | 0.157 mV | 0.209 mV | met |
+
+The noise figure is an estimate from .noise (ngspice has no periodic noise analysis and its
+devices are silent in transient). It is the output noise at the stage-2 output from 1 kHz to
+10 GHz over the low-frequency gain to that node, with the 2 kOhm source resistor kept silent.
+The same bench prints the noise that a trim decision sees (`trim_noise_mv`, 0.15 to 0.20 mV).
+The rppd model was checked to make thermal noise in .noise (19.5 nV/rtHz for 23 kOhm, as 4kTR
+gives).
+Everything that is not met yet stands in `signoff/pending` with its figure and reason, and
+`doc/failures.md` keeps the design failures met on the way.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | compiles the search for d_cosim and runs the whole circuit at the typical corner: power-up, reset, the trim search, then pulses on the input; prints the trim word found and the error count |
+| `make check` | builds everything from source, runs the measurement tests, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+CI (`.ci/run`) installs what it uses and calls `make check`.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| in | analog in | 0.72 to 1.03 V | preamplifier pulse on a 1.0 V baseline |
+| vth | analog in | 0.75 to 1.0 V | threshold |
+| iref | current in | 1 uA into the pin | reference of the trim DAC |
+| clk | digital in | 40 MHz at most | clock of the trim search |
+| rst_n | digital in | active low | clears the trim word and the search |
+| trim_en | digital in | high = trim mode | a rising edge starts the search; while high, in is disconnected, hysteresis is off and trig is low; a fall aborts an unfinished search |
+| trig | digital out | CMOS, 200 fF | high while in is below the threshold, with hysteresis |
+| done | digital out | CMOS | high once a search has completed its six decisions |
+| vdd, vss | supply | 1.08 to 1.32 V | one supply, -20 to 85 C |
+
+The analog top `lipcom` (spice/lipcom.sp) brings out the DAC word (sgn, mag0 to mag4, half) and
+the read-back `cmp`; the search `lipcom_trim` (rtl/lipcom_trim.sv) drives the word from clk,
+rst_n, trim_en and cmp.
+
+| File | Contents |
+|---|---|
+| spice/lipcom_core.sp, lipcom_stage1.sp, lipcom_stage2.sp, lipcom_stage3.sp | stages one to three with the trim-mode input switch |
+| spice/lipcom_bias.sp | constant-gm core, start-up, stage bias mirrors, iref mirror |
+| spice/lipcom_dac.sp | 1, 2, 4, 8 and 16 repeated units and the half cell, steered by sgn |
+| spice/lipcom_nor.sp | output NOR with the trim_en stretch |
+| rtl/lipcom_trim.sv | trim search |
+| benches/ | plain ngspice decks, one per row |
+| scripts/ | the step and trim benches (ngspice as a shared library) and their measurements |
+
+## Tools
+
+The project needs ngspice 45 with libngspice and the XSPICE code models, Icarus Verilog (with
+ngspice's ivlng shim for d_cosim), Python 3 with pytest, the IHP SG13G2 PDK under `$PDK_ROOT`,
+and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS
+from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+
+The whole-circuit bench clocks the search with an XSPICE digital oscillator (d_osc) rather than an
+analog source through a resistor. The clock reaches only the logic, never an analog node, and an
+analog clock made the transistor run about ten times longer than its four-minute budget.

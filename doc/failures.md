@@ -1,0 +1,82 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix, or the
+reason it is still open.
+
+## Search ran to full scale with the read-back inverter reversed
+The kit inverter was instantiated as `sg13g2_inv_1 A Y` in the analog top, so `cmp` was tied to
+cmp_n's input side and sat at mid-rail. The search then read the same value at every trial and
+ended at sgn 0, mag 31. Cause: the kit cell's ports are `Y A VDD VSS`. Fix: the ports were put
+in the kit's order. The whole-circuit bench catches this as a search that ends far from the
+offset.
+
+## Bias current followed the supply
+The first beta multiplier moved ib by 9 % between 1.08 and 1.32 V. Cause: the kit's nMOS gains 4
+to 5 % of drain current per 100 mV of drain voltage, even at long L, and the 4x device of the
+core saw the supply change. Fix: the 4x device is cascoded so its drain sits close to the drain
+of the diode. ib now moves 0.7 % over the supply range.
+
+## Hysteresis spread with a fixed bias
+An early core with stage currents fixed at 2 uA at every corner gave 3.4 to 15 mV of input
+hysteresis. Cause: with fixed tails in weak inversion each stage gain falls as 1/T while the
+stage-3 trip voltage rises as T. Fix: the tails come from the constant-gm core, as planned, and
+the stage-3 switched cross-coupled part was re-sized for the measured A1·A2.
+
+## A1 below its target
+Stage 1 gives A1 = 2.40 instead of 2.8 with the drop at rest held at 94 mV. Cause: the output
+conductance of the short input pair at the low drain voltage. Fix: stage 3 runs at k = 2 instead
+of about 3.4 so the input hysteresis is back at about 6 mV. The hysteresis window is then close
+to its limits at both extreme corners (4.16 mV at slow_cold, 8.48 mV at fast_hot).
+
+## Stage-3 pair out of saturation at slow_cold
+The stage-2 output common mode left too little drain voltage for the stage-3 pair under its
+diode loads. Fix: a shared rppd above the stage-2 loads lowers their common mode by about 50 mV.
+
+## Command benches ran without device models
+The step and trim benches load ngspice as a shared library, which does not read the start-up
+file that batch ngspice reads, so the PSP model (OSDI) was unknown. Fix: the benches give each
+line of the start-up file that signoff writes as a command before loading the deck.
+
+## Measures lost in control mode
+`.meas` results of a netlist `.tran` run from a `.control` block were not vectors there, so the
+figures computed from them failed. Fix: the benches run `tran` and `meas` from the control block.
+
+## Step bench too slow
+The first step bench swept the input over +-45 mV at each of the 64 levels and took 2 min 44 s
+for two runs. Cause: every DC sweep starts from a fresh operating point, which needs gmin
+stepping in this circuit. Fix: after the first level, each sweep covers only +-2 mV about the
+point one step on from the last, which halved the run.
+
+## Trim step window missed at the extreme corners (open)
+The step moves with the rppd corner (R_b), 1.22:1 between the resistor corners, and at the cold
+corner the input pair, which carries the whole trim imbalance at the trip point, is about 1.3
+times less sensitive at full scale than at the centre (weak inversion, tanh law). The ratio of
+the widest step at slow_cold to the narrowest at fast_hot is then about 1.6, wider than the
+window of 0.65 to 1.0 mV (1.54), so re-centring the unit current cannot meet both ends.
+
+| Attempt | DAC unit | Narrowest step (fast_hot) | Widest step (slow_cold) | trim_range at fast_hot |
+|---|---|---|---|---|
+| 1 | 2/23 of iref, 87 nA | 0.626 mV, missed | 1.005 mV, missed | 19.3 mV, missed |
+| 2 | 2/22 of iref, 91 nA | 0.654 mV | 1.077 mV, missed | 20.2 mV |
+
+Both attempts are `signoff sim` runs of the step and trim benches at every corner on the
+schematic. Attempt 2 is the design now. The remaining fix needs less imbalance at full scale
+(the pair nearer moderate inversion, or source degeneration) together with a new stage-3 k to
+keep the hysteresis window, and it is not made yet.
+
+## Stage 1 leaves saturation at fast_hot with full-scale trim (open)
+With in at 1.03 V, vdd 1.08 V and 3 uA of trim current on one side, the input-side drain is
+only 75 to 92 mV above the source at fast_hot, and A1 falls to 1.96 there. Cause: the load drop
+grows with the constant-gm tail at 85 C while the pair's Vgs is only about 0.2 V at ff. The
+trigger and trim-range rows still pass at fast_hot, but the margin is small.
+
+## Hysteresis under mismatch at slow_cold (open)
+The trim bench, which also measures the hysteresis of the trimmed word, finds 3.54 mV on one of
+20 mismatch samples at slow_cold (limit 4 mV). The hysteresis row itself runs without mismatch
+and finds 4.16 mV at its worst, so the window is too narrow at the cold end. Cause: A1 below its
+target, which moved stage 3 to k = 2 and left the cold corner close to the limit.
+
+## Ramp stopped at the iref node
+One mismatch sample at tt stopped the trim bench's ramp with a timestep too small at the iref
+node, which an ideal current source drove with nothing else on the bench side. Fix: the bench's
+reference source has 100 fF of output capacitance, as a real one has, and all 20 samples run.
