@@ -28,30 +28,28 @@ and is a majority vote over the last 127 of them.
 
 ## Results
 
-Every figure below is from the schematic netlists (stages one to three are not drawn yet), from
-`signoff sim signoff/lipcom.toml BENCH --corner CORNER`, one bench at a time at tt, slow_cold and
-fast_hot. The step and trim rows were run with the DAC unit at 2/22 of iref (the commit that
-brings this file); the other rows were run on commit 78529be, where the unit was 2/23 of iref,
-and were not run again before this file was written, so for them the table of the `make check`
-run is the record. The trim rows are 20 mismatch samples at each corner. `make check` runs every row on each landing and
-leaves the full table in `build/signoff/lipcom/spec/table.md`.
+Every figure below comes from one `make check` run (`signoff run signoff/lipcom.toml`) on a
+clean clone of commit ea1e5f4, with the schematic netlists, since stages one to three are not
+drawn yet. Each row is the worst value over tt, slow_cold and fast_hot and the supplies and
+thresholds that the row names. The trim rows take 20 mismatch samples at each corner.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| delay at 30 mV overdrive, 1.08 to 1.32 V | at most 25 ns | 11.93 ns | 13.43 ns | 10.51 ns | met |
-| hysteresis, vth 0.75 and 1.0 V, 1.08 to 1.32 V | 4 to 9 mV | 5.86 to 6.36 mV | 4.16 to 4.36 mV | 7.33 to 8.48 mV | met |
-| trigger errors over the threshold range | 0 | 0 | 0 | 0 | met |
-| offset after trim, worst of 20 samples | at most 1.0 mV | 0.85 mV | 0.80 mV | 0.93 mV | met |
-| trim range, worst of 20 samples | at least 20 mV | 22.9 mV | 25.0 mV | 20.2 mV | met |
-| power with full-scale trim | at most 140 uW | 53.4 uW | | | met |
-| smallest trim step, vth 0.75 and 1.0 V | at least 0.65 mV | 0.738 mV | 0.803 mV | 0.654 mV | met |
-| largest trim step, vth 0.75 and 1.0 V | at most 1.0 mV | 0.867 mV | 1.077 mV | 0.715 mV | missed at slow_cold |
-| chatter, toggles with +-3 mV noise inside the band | 0 | 0 | 0 | 0 | met |
-| start-up settling, 1 and 100 us ramps | at most 20 us | 0.49 us | 1.02 us | 0.15 us | met |
-| whole circuit with the search in the loop | 0 errors | 0 | 0 | 0 | met |
-| model trip points against the extracted core | within 0.5 mV | | | | not built |
-| offset sigma before trim (stretch) | at most 3 mV | 3.15 mV | 3.16 mV | 3.32 mV | missed |
-| input-referred noise from .noise (stretch) | at most 0.3 mV | 0.179 mV | 0.157 mV | 0.209 mV | met |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| delay at 30 mV overdrive, 1.0 V common mode, into 200 fF | at most 25 ns | 13.44 ns | slow_cold, 1.08 V | met |
+| hysteresis, vth 0.75 and 1.0 V, 1.08 to 1.32 V | 4 to 9 mV | 4.16 mV (greatest 8.48 mV) | slow_cold, 1.32 V, vth 1.0 V | met |
+| trigger errors at 30 mV overdrive over the threshold range | 0 | 0 | every corner | met |
+| offset after trim | at most 1.0 mV | 0.93 mV | fast_hot, sample 17 | met |
+| trim range | at least 20 mV | 20.2 mV | fast_hot, sample 20 | met |
+| power with full-scale trim | at most 140 uW | 53.4 uW | tt | met |
+| smallest trim step | at least 0.65 mV | 0.654 mV | fast_hot, vth 1.0 V | met |
+| largest trim step | at most 1.0 mV | 1.077 mV | slow_cold, vth 0.75 V | missed |
+| chatter, toggles with +-3 mV noise inside the band | 0 | 0 | every corner | met |
+| start-up settling, 1 and 100 us ramps | at most 20 us | 0.99 us | slow_cold, 1 us ramp | met |
+| whole circuit with the search in the loop | 0 errors | 0 | every corner | met |
+| late trim decisions (project row) | 0 | 0 | every corner and sample | met |
+| model trip points against the extracted core | within 0.5 mV | | | not built |
+| offset sigma before trim (stretch) | at most 3 mV | 3.15 mV | tt | missed |
+| input-referred noise from .noise (stretch) | at most 0.3 mV | 0.209 mV | fast_hot | met |
 
 The noise figure is an estimate from .noise (ngspice has no periodic noise analysis and its
 devices are silent in transient). It is the output noise at the stage-2 output from 1 kHz to
