@@ -80,3 +80,14 @@ target, which moved stage 3 to k = 2 and left the cold corner close to the limit
 One mismatch sample at tt stopped the trim bench's ramp with a timestep too small at the iref
 node, which an ideal current source drove with nothing else on the bench side. Fix: the bench's
 reference source has 100 fF of output capacitance, as a real one has, and all 20 samples run.
+
+## Step bench stopped on a recoverable warning
+The first narrow-window step bench failed at tt because ngspice printed "singular matrix" at the
+start of one DC sweep, which the bench took as an error. Cause: ngspice prints that warning
+before it falls back to gmin stepping, which then converged. Fix: only errors, aborted analyses
+and timestep failures stop a bench, and a sweep that really fails still ends in one of those.
+
+## Edge counts that were not whole numbers
+The trigger bench counted trig edges as the mean of a 0/1 difference times its length and
+printed 8.9e-16 errors where there were none. Fix: the count is rounded to the nearest integer
+in the trigger and chatter benches.
