@@ -2,9 +2,12 @@
 IVERILOG ?= iverilog
 PYTHON   ?= python3
 BUILD    := build
+JOBS     ?= 2
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test check
+CROSSINGS := ss_hot_high:1.32 ff_cold_high:1.32 ss_passives_low:1.08 ff_passives_high:1.08
+
+.PHONY: all rtl test check crossings
 all: rtl
 	signoff sim signoff/lipcom.toml whole --corner tt
 
@@ -24,3 +27,11 @@ check:
 	$(MAKE) rtl test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Each block's shortest bench at the crossings of the ranges, outside CI; results in build/crossings/
+crossings: rtl
+	mkdir -p $(BUILD)/crossings
+	for crossing in $(CROSSINGS); do \
+	  signoff sim crossings/lipcom.toml delay hysteresis startup step --corner $${crossing%:*} \
+	    --at vdd=$${crossing#*:} -j $(JOBS) --out $(BUILD)/crossings/$${crossing%:*} | tee $(BUILD)/crossings/$${crossing%:*}.txt; \
+	done
