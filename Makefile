@@ -4,7 +4,10 @@ PYTHON   ?= python3
 BUILD    := build
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test check
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all rtl test check layout
 all: rtl
 	signoff sim signoff/lipcom.toml whole --corner tt
 
@@ -14,6 +17,15 @@ rtl: $(BUILD)/lipcom_trim.vvp
 $(BUILD)/lipcom_trim.vvp: rtl/lipcom_trim.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+# Core layout from the kit's device generators; Magic leaves out EXTBlock, which the
+# second step adds
+layout:
+	mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/lipcom_core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lipcom_core.tcl </dev/null >$(BUILD)/layout/magic.log 2>&1
+	test -s $(BUILD)/layout/lipcom_core.gds || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/add_extblock.py $(BUILD)/layout/lipcom_core.gds
 
 test:
 	$(PYTHON) -m pytest -q tests

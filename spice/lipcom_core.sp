@@ -7,13 +7,4 @@ xs3 out2p out2n trim_en ib3 cmp_n vdd vss lipcom_stage3
 * trim_en complement
 xip trim_enb trim_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives two switch gates only
 xin trim_enb trim_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives two switch gates only
-
-* wire loads
-xcw1 trim_p vss cparasitic c=3f
-xcw2 trim_n vss cparasitic c=3f
-xcw3 out2p vss cparasitic c=3f
-xcw4 out2n vss cparasitic c=3f
-xcw5 trim_enb vss cparasitic c=2f
-xcw6 trim_en vss cparasitic c=2f
-xcw7 cmp_n vss cparasitic c=2f
 .ends lipcom_core

@@ -21,8 +21,4 @@ xmt1 tail ib1 vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u p
 xmt2 tail ib1 vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit of xmb
 xmt3 tail ib1 vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit of xmb
 xmt4 tail ib1 vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit of xmb
-
-* wire loads
-xcw1 gate vss cparasitic c=2f
-xcw2 tail vss cparasitic c=2f
 .ends lipcom_stage1

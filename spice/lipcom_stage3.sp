@@ -35,10 +35,4 @@ xmop out xp vdd vdd sg13_lv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd
 xmon mid xn vdd vdd sg13_lv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches xmop
 xmmd mid mid vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small gate area for the falling edge
 xmmo out mid vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xmmd
-
-* wire loads
-xcw1 xp vss cparasitic c=2f
-xcw2 xn vss cparasitic c=2f
-xcw3 tail vss cparasitic c=2f
-xcw4 mid vss cparasitic c=2f
 .ends lipcom_stage3

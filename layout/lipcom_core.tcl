@@ -1,0 +1,464 @@
+# Run from the project root by `make layout`.
+
+# Stage-1 sizes, um
+set s1_pair_w 40
+set s1_pair_l 0.2
+set s1_pair_nf 2
+set s1_load_w 1
+set s1_load_l 89
+set s1_load_segments 4
+set s1_tail_w 0.5
+set s1_tail_l 4
+set s1_tail_units 4
+set switch_n_w 1
+set switch_p_w 2
+set switch_l 0.13
+set inverter_n_w 0.5
+set inverter_p_w 1
+set inverter_l 0.13
+
+# Stage-2 sizes, um
+set s2_pair_w 24
+set s2_pair_l 0.2
+set s2_pair_nf 2
+set s2_load_w 1
+set s2_load_l 107
+set s2_load_segments 4
+set s2_shift_l 24
+set s2_tail_w 0.5
+set s2_tail_l 4
+set s2_tail_units 4
+
+# Stage-3 sizes, um
+set s3_pair_w 2
+set s3_pair_l 0.8
+set s3_pair_nf 1
+set s3_load_w 4
+set s3_load_l 0.2
+set s3_enable_w 4
+set s3_enable_l 0.13
+set s3_tail_w 0.5
+set s3_tail_l 4
+set s3_tail_units 7
+set s3_out_p_w 8
+set s3_out_p_l 0.4
+set s3_out_p_nf 2
+set s3_out_n_w 1
+set s3_out_n_l 2
+
+# Routing pitches, um
+set track_pitch 0.5
+set channel_margin 0.8
+set device_gap 0.6
+set resistor_gap 0.36
+set row_gap 1.0
+set ring_margin 1.0
+set block_gap 2.5
+set spine_pitch 0.5
+set wire 0.2
+
+set ports {in vth trim_en ib1 ib2 ib3 trim_p trim_n cmp_n vdd vss}
+
+# Geometry helpers
+
+proc um {value} {
+    return "[format %.3f [expr {round($value * 200.0) / 200.0}]]um"
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# A square via of the given type centred on a point
+proc via {type x y} {
+    set half [expr {$::wire / 2.0}]
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A wire of the default width between two points on one axis
+proc segment {layer x1 y1 x2 y2} {
+    set half [expr {$::wire / 2.0}]
+    set end [expr {$half + 0.05}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $end}] [expr {$x1 + $half}] [expr {max($y1, $y2) + $end}]
+    } else {
+        rect $layer [expr {min($x1, $x2) - $end}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $end}] [expr {$y1 + $half}]
+    }
+}
+
+# Device cells
+
+# One generator device in a cell of its own. The gate contact sits on the side
+# given, and the source and drain leave on the other side.
+proc mos {type w l nf side} {
+    set name [string map {. p} "${type}_w${w}_l${l}_f${nf}_$side"]
+    if {[info exists ::terminals($name)]} {return $name}
+    load $name
+    box values 0 0 0 0
+    set top [expr {$side eq "up"}]
+    set sign [expr {$top ? 1 : -1}]
+
+    # On a narrow short device the generator's gate via comes too close to the
+    # source and drain vias, so the gate is lifted on Metal1 to a via of our own.
+    set lifted [expr {$w < 0.58 && $l < 0.42}]
+    set parameters [dict merge [sg13g2::sg13_lv_${type}_defaults] \
+        [list w $w l $l nf $nf topc $top botc [expr {!$top}] conn_gates [expr {$nf > 1}] \
+            viagate [expr {$lifted ? 0 : 100}] guard 0 doports 0]]
+    sg13g2::sg13_lv_${type}_draw $parameters
+
+    # Contact columns sit one gate length plus 0.38 apart. With a contact on one end
+    # only, the generator moves the device 0.095 off the cell centre.
+    set pitch [expr {$l + 0.38}]
+    set gate_x [expr {(0.5 - $nf / 2.0) * $pitch}]
+    set gate_y [expr {($w / 2.0 + 0.125) * $sign}]
+    if {$lifted} {
+        rect m1 [expr {$gate_x - 0.15}] $gate_y [expr {$gate_x + 0.15}] [expr {$gate_y + 0.65 * $sign}]
+        set gate_y [expr {$gate_y + 0.45 * $sign}]
+        via via1 $gate_x $gate_y
+        rect m2 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.15}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.15}]
+    }
+    select top cell
+    set ::bbox($name) [box values]
+    set ::gap($name) $::device_gap
+    set exit [expr {$top ? "down" : "up"}]
+    set list {}
+    for {set column 0} {$column <= $nf} {incr column} {
+        set role [expr {$column % 2 ? "s" : "d"}]
+        lappend list [list [expr {($column - $nf / 2.0) * $pitch}] [expr {-0.095 * $sign}] $role $exit]
+    }
+    lappend list [list $gate_x $gate_y g $side]
+    set ::terminals($name) $list
+    return $name
+}
+
+proc rppd {w l} {
+    set name [string map {. p} "rppd_w${w}_l${l}"]
+    if {[info exists ::terminals($name)]} {return $name}
+    load $name
+    box values 0 0 0 0
+    sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $w l $l bar 0 guard 0 doports 0]]
+    select top cell
+    set ::bbox($name) [box values]
+    set ::gap($name) $::resistor_gap
+    set head [expr {$l / 2.0 + 0.28}]
+    set ::terminals($name) [list [list 0 $head t up] [list 0 [expr {-$head}] b down]]
+    return $name
+}
+
+# Rows and blocks
+
+# A row is a list of {cell roles} items laid left to right. Roles map the
+# terminal roles of the cell (d g s, or t b) to nets.
+set blocks {}
+
+proc block {name well rows} {
+    lappend ::blocks [list $name $well $rows]
+}
+
+# Common-centroid quad of two devices, each drawn as two units of nf fingers,
+# with a dummy at each end of both rows
+proc quad {type w l nf a b dummy} {
+    set unit [expr {$w / 2.0 / $nf}]
+    set lower [mos $type $unit $l $nf up]
+    set upper [mos $type $unit $l $nf down]
+    set off [list d $dummy g $dummy s $dummy]
+    return [list \
+        [list [list $lower $off] [list $lower $a] [list $lower $b] [list $lower $off]] \
+        [list [list $upper $off] [list $upper $b] [list $upper $a] [list $upper $off]]]
+}
+
+# Mirror row: the diode in the middle, the output units split on both sides
+proc mirror {type w l units diode output dummy} {
+    set cell [mos $type $w $l 1 up]
+    set off [list d $dummy g $dummy s $dummy]
+    set row [list [list $cell $off]]
+    for {set i 0} {$i < $units} {incr i} {
+        if {$i == $units / 2} {lappend row [list $cell $diode]}
+        lappend row [list $cell $output]
+    }
+    if {$units == 0} {lappend row [list $cell $diode]}
+    lappend row [list $cell $off]
+    return [list $row]
+}
+
+# Two series resistors interdigitated as ABBA ABBA with dummies at both ends. Each
+# resistor runs from its first net to its second through segments linked alternately
+# at the top and bottom.
+proc loads {w l segments a_nets b_nets dummy prefix} {
+    set cell [rppd $w [expr {double($l) / $segments}]]
+    set order {}
+    for {set i 0} {$i < $segments} {incr i} {
+        lappend order {*}[expr {$i % 2 ? {b a} : {a b}}]
+    }
+    set row [list [list $cell [list t $dummy b $dummy]]]
+    foreach name {a b} {set count($name) 0}
+    foreach name $order {
+        set nets [set ${name}_nets]
+        set n $count($name)
+        set entry [expr {$n == 0 ? [lindex $nets 0] : "${prefix}_${name}$n"}]
+        set exit [expr {$n == $segments - 1 ? [lindex $nets 1] : "${prefix}_${name}[expr {$n + 1}]"}]
+        if {$n % 2} {
+            lappend row [list $cell [list t $entry b $exit]]
+        } else {
+            lappend row [list $cell [list t $exit b $entry]]
+        }
+        incr count($name)
+    }
+    lappend row [list $cell [list t $dummy b $dummy]]
+    return [list $row]
+}
+
+# Stage 1
+
+set s1_quad [quad nmos $s1_pair_w $s1_pair_l $s1_pair_nf \
+    {d trim_p g s1_gate s s1_tail} {d trim_n g vth s s1_tail} vss]
+set s1_tail [mirror nmos $s1_tail_w $s1_tail_l $s1_tail_units \
+    {d ib1 g ib1 s vss} {d s1_tail g ib1 s vss} vss]
+set switches [list [list \
+    [list [mos nmos $switch_n_w $switch_l 1 up] {d s1_gate g trim_enb s in}] \
+    [list [mos nmos $switch_n_w $switch_l 1 up] {d s1_gate g trim_en s vth}] \
+    [list [mos nmos $inverter_n_w $inverter_l 1 up] {d trim_enb g trim_en s vss}]]]
+block s1_nmos psub [concat $switches $s1_tail $s1_quad]
+
+block s1_pmos nwell [list [list \
+    [list [mos pmos $switch_p_w $switch_l 1 up] {d s1_gate g trim_en s in}] \
+    [list [mos pmos $switch_p_w $switch_l 1 up] {d s1_gate g trim_enb s vth}] \
+    [list [mos pmos $inverter_p_w $inverter_l 1 up] {d trim_enb g trim_en s vdd}]]]
+
+block s1_loads psub [loads $s1_load_w $s1_load_l $s1_load_segments {vdd trim_p} {vdd trim_n} vss s1_load]
+
+# Stage 2
+
+set shift [list [list [list [rppd $s2_load_w $s2_shift_l] {t s2_top b vdd}]]]
+block s2_loads psub [concat $shift \
+    [loads $s2_load_w $s2_load_l $s2_load_segments {s2_top out2n} {s2_top out2p} vss s2_load]]
+
+set s2_quad [quad nmos $s2_pair_w $s2_pair_l $s2_pair_nf \
+    {d out2n g trim_n s s2_tail} {d out2p g trim_p s s2_tail} vss]
+set s2_tail [mirror nmos $s2_tail_w $s2_tail_l $s2_tail_units \
+    {d ib2 g ib2 s vss} {d s2_tail g ib2 s vss} vss]
+block s2_nmos psub [concat $s2_tail $s2_quad]
+
+# Stage 3
+
+set s3_quad [quad nmos $s3_pair_w $s3_pair_l $s3_pair_nf \
+    {d s3_xp g out2p s s3_tail} {d s3_xn g out2n s s3_tail} vss]
+set s3_tail [mirror nmos $s3_tail_w $s3_tail_l $s3_tail_units \
+    {d ib3 g ib3 s vss} {d s3_tail g ib3 s vss} vss]
+set sink [mos nmos $s3_out_n_w $s3_out_n_l 1 up]
+set s3_sink [list [list [list $sink {d vss g vss s vss}] \
+    [list $sink {d s3_mid g s3_mid s vss}] [list $sink {d cmp_n g s3_mid s vss}] \
+    [list $sink {d vss g vss s vss}]]]
+block s3_nmos psub [concat $s3_sink $s3_tail $s3_quad]
+
+# Diode and fixed cross-coupled loads as one row in the order dp dn cn cp cp cn dn dp,
+# each device drawn as two parallel halves; the switched pair and its enables sit
+# symmetrically at the ends.
+set half [mos pmos [expr {$s3_load_w / 2.0}] $s3_load_l 1 up]
+set switched [mos pmos $s3_load_w $s3_load_l 1 up]
+set enable [mos pmos $s3_enable_w $s3_enable_l 1 up]
+set loads3 [list [list $enable {d vdd g vdd s vdd}] \
+    [list $enable {d s3_swp g trim_en s vdd}] [list $switched {d s3_xp g s3_xn s s3_swp}]]
+foreach name {dp dn cn cp cp cn dn dp} {
+    set roles [dict get {dp {d s3_xp g s3_xp} dn {d s3_xn g s3_xn} cp {d s3_xp g s3_xn} cn {d s3_xn g s3_xp}} $name]
+    lappend loads3 [list $half [concat $roles s vdd]]
+}
+lappend loads3 [list $switched {d s3_xn g s3_xp s s3_swn}] [list $enable {d s3_swn g trim_en s vdd}] \
+    [list $enable {d vdd g vdd s vdd}]
+set out [mos pmos [expr {$s3_out_p_w / 2.0 / $s3_out_p_nf}] $s3_out_p_l $s3_out_p_nf up]
+set outputs [list [list $out {d vdd g vdd s vdd}] [list $out {d cmp_n g s3_xp s vdd}] \
+    [list $out {d s3_mid g s3_xn s vdd}] [list $out {d s3_mid g s3_xn s vdd}] \
+    [list $out {d cmp_n g s3_xp s vdd}] [list $out {d vdd g vdd s vdd}]]
+block s3_pmos nwell [list $loads3 $outputs]
+
+# Placement along x
+
+load lipcom_core
+set right 0
+set index 0
+foreach entry $blocks {
+    lassign $entry name well rows
+    set rowlist {}
+    foreach row $rows {
+        set x 0
+        set items {}
+        set low 1e9
+        set high -1e9
+        foreach item $row {
+            lassign $item cell roles
+            lassign $bbox($cell) x1 y1 x2 y2
+            set origin [expr {$x - $x1}]
+            lappend items [list $cell $origin $roles]
+            set low [expr {min($low, $y1)}]
+            set high [expr {max($high, $y2)}]
+            set x [expr {$x + $x2 - $x1 + $gap($cell)}]
+        }
+        set right [expr {max($right, $x)}]
+        lappend rowlist [list $items $low $high]
+    }
+    lappend placed [list $name $well $rowlist]
+}
+set ring_right [expr {$right + $ring_margin}]
+
+# Channels: below and above each row, holding {x y net kind} terminals where y
+# is relative to the row origin
+
+array set channel {}
+set row_id 0
+foreach entry $placed {
+    lassign $entry name well rowlist
+    set ring_net [expr {$well eq "nwell" ? "vdd" : "vss"}]
+    foreach row $rowlist {
+        lassign $row items low high
+        foreach where {below above} {set channel($row_id,$where) {}}
+        foreach item $items {
+            lassign $item cell origin roles
+            foreach terminal $terminals($cell) {
+                lassign $terminal dx dy role exit
+                set where [expr {$exit eq "up" ? "above" : "below"}]
+                lappend channel($row_id,$where) [list [expr {$origin + $dx}] $dy [dict get $roles $role] stub]
+            }
+        }
+        incr row_id
+    }
+    # The ring joins its supply through the channel under the block's first row
+    set first [expr {$row_id - [llength $rowlist]}]
+    lappend channel($first,below) [list $ring_right 0 $ring_net ring]
+}
+
+# Nets met in more than one channel, and every port, run on a Metal4 spine
+array set seen {}
+foreach key [array names channel] {
+    foreach terminal $channel($key) {
+        lappend seen([lindex $terminal 2]) $key
+    }
+}
+set spines $ports
+foreach net [lsort [array names seen]] {
+    if {[llength [lsort -unique $seen($net)]] > 1 && $net ni $spines} {lappend spines $net}
+}
+set spine_left [expr {$ring_right + 1.5}]
+foreach net $spines {
+    set spine_x($net) [expr {$spine_left + [lsearch $spines $net] * $spine_pitch}]
+}
+
+# Tracks by the left-edge rule: nets whose spans leave a gap share a track
+proc tracks {terminals} {
+    set spans {}
+    foreach terminal $terminals {
+        lappend xs([lindex $terminal 2]) [lindex $terminal 0]
+    }
+    foreach net [lsort [array names xs]] {
+        set x1 [tcl::mathfunc::min {*}$xs($net)]
+        set x2 [tcl::mathfunc::max {*}$xs($net)]
+        if {[info exists ::spine_x($net)]} {set x2 $::spine_x($net)}
+        if {$x2 - $x1 < 0.6} {set x2 [expr {$x1 + 0.6}]}
+        lappend spans [list $x1 $x2 $net]
+    }
+    set ends {}
+    set result {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span x1 x2 net
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] + 0.7 > $x1} {incr track}
+        if {$track == [llength $ends]} {lappend ends $x2} else {lset ends $track $x2}
+        dict set result $net [list $track $x1 $x2]
+    }
+    return [list [llength $ends] $result]
+}
+
+# Stacking, drawing and wiring
+
+# Wires of one channel. Track 0 lies nearest the row, the others step away by
+# direction (+1 upward, -1 downward).
+proc wire_channel {terminals row_y near direction} {
+    lassign [tracks $terminals] count spans
+    set half [expr {$::wire / 2.0}]
+    foreach terminal $terminals {
+        lassign $terminal x dy net kind
+        set ty [expr {$near + $direction * [lindex [dict get $spans $net] 0] * $::track_pitch}]
+        if {$kind eq "ring"} {
+            set from [expr {$ty - 0.5 * $direction}]
+            via via1 $x $from
+            rect m1 [expr {$x - 0.15}] [expr {$from - 0.15}] [expr {$x + 0.15}] [expr {$from + 0.15}]
+            set from [expr {$from - ($half + 0.05) * $direction}]
+        } else {
+            set from [expr {$row_y + $dy}]
+        }
+        set to [expr {$ty + ($ty > $from ? 1 : -1) * ($half + 0.05)}]
+        rect m2 [expr {$x - $half}] $from [expr {$x + $half}] $to
+        via via2 $x $ty
+    }
+    dict for {net span} $spans {
+        lassign $span track x1 x2
+        set ty [expr {$near + $direction * $track * $::track_pitch}]
+        segment m3 $x1 $ty $x2 $ty
+        if {[info exists ::spine_x($net)]} {
+            via via3 $::spine_x($net) $ty
+            lappend ::spine_y($net) $ty
+        }
+    }
+}
+
+proc channel_height {terminals} {
+    set count [lindex [tracks $terminals] 0]
+    if {$count == 0} {return $::row_gap}
+    return [expr {2 * $::channel_margin + ($count - 1) * $::track_pitch}]
+}
+
+set y 0
+set row_id 0
+foreach entry $placed {
+    lassign $entry name well rowlist
+    set bottom $y
+    set y [expr {$y + $ring_margin}]
+    foreach row $rowlist {
+        lassign $row items low high
+        set y [expr {$y + [channel_height $channel($row_id,below)]}]
+        set row_y [expr {$y - $low}]
+        wire_channel $channel($row_id,below) $row_y [expr {$y - $channel_margin}] -1
+        foreach item $items {
+            lassign $item cell origin roles
+            box values [um $origin] [um $row_y] [um $origin] [um $row_y]
+            getcell $cell child 0 0
+        }
+        set y [expr {$row_y + $high}]
+        wire_channel $channel($row_id,above) $row_y [expr {$y + $channel_margin}] 1
+        set y [expr {$y + [channel_height $channel($row_id,above)]}]
+        incr row_id
+    }
+    set y [expr {$y + $ring_margin}]
+
+    # Substrate or well ring on the block's edge
+    set width [expr {$ring_right + $ring_margin}]
+    set height [expr {$y - $bottom}]
+    set centre_x [expr {$ring_right - $width / 2.0}]
+    set centre_y [expr {$bottom + $height / 2.0}]
+    box values [um $centre_x] [um $centre_y] [um $centre_x] [um $centre_y]
+    if {$well eq "nwell"} {
+        sg13g2::guard_ring $width $height [dict merge $sg13g2::ruleset \
+            {plus_diff_type nsd plus_contact_type nsc sub_type nwell guard_sub_surround 0}]
+        rect nwell [expr {-$ring_margin - 0.6}] [expr {$bottom - 0.6}] [expr {$ring_right + 0.6}] [expr {$y + 0.6}]
+    } else {
+        sg13g2::guard_ring $width $height [dict merge $sg13g2::ruleset \
+            {plus_diff_type psd plus_contact_type psc sub_type psub guard_sub_surround 0}]
+    }
+    set y [expr {$y + $block_gap}]
+}
+
+# Spines, with the port labels on them
+foreach net $spines {
+    set x $spine_x($net)
+    set y1 [tcl::mathfunc::min {*}$spine_y($net)]
+    set y2 [expr {[tcl::mathfunc::max {*}$spine_y($net)] + 0.6}]
+    segment m4 $x $y1 $x $y2
+    if {$net in $ports} {
+        box values [um $x] [um $y2] [um $x] [um $y2]
+        label $net c m4
+    }
+}
+
+gds write build/layout/lipcom_core.gds
+quit -noprompt
