@@ -51,9 +51,11 @@ set track_pitch 0.5
 set channel_margin 0.8
 set device_gap 0.6
 set resistor_gap 0.36
+set mixed_gap 1.0
 set row_gap 1.0
 set ring_margin 1.0
 set block_gap 2.5
+set mirror_columns 3
 set spine_pitch 0.5
 set wire 0.2
 
@@ -153,8 +155,8 @@ proc rppd {w l} {
 # terminal roles of the cell (d g s, or t b) to nets.
 set blocks {}
 
-proc block {name well rows} {
-    lappend ::blocks [list $name $well $rows]
+proc block {name well column rows} {
+    lappend ::blocks [list $name $well $column $rows]
 }
 
 # Common-centroid quad of two devices, each drawn as two units of nf fingers,
@@ -169,18 +171,22 @@ proc quad {type w l nf a b dummy} {
         [list [list $upper $off] [list $upper $b] [list $upper $a] [list $upper $off]]]
 }
 
-# Mirror row: the diode in the middle, the output units split on both sides
+# Mirror: the diode in the middle of the output units, folded into rows of at
+# most mirror_columns devices with a dummy at each end
 proc mirror {type w l units diode output dummy} {
     set cell [mos $type $w $l 1 up]
-    set off [list d $dummy g $dummy s $dummy]
-    set row [list [list $cell $off]]
+    set off [list $cell [list d $dummy g $dummy s $dummy]]
+    set devices {}
     for {set i 0} {$i < $units} {incr i} {
-        if {$i == $units / 2} {lappend row [list $cell $diode]}
-        lappend row [list $cell $output]
+        if {$i == $units / 2} {lappend devices [list $cell $diode]}
+        lappend devices [list $cell $output]
     }
-    if {$units == 0} {lappend row [list $cell $diode]}
-    lappend row [list $cell $off]
-    return [list $row]
+    if {$units == 0} {lappend devices [list $cell $diode]}
+    set rows {}
+    for {set i 0} {$i < [llength $devices]} {incr i $::mirror_columns} {
+        lappend rows [list $off {*}[lrange $devices $i [expr {$i + $::mirror_columns - 1}]] $off]
+    }
+    return $rows
 }
 
 # Two series resistors interdigitated as ABBA ABBA with dummies at both ends. Each
@@ -220,26 +226,26 @@ set switches [list [list \
     [list [mos nmos $switch_n_w $switch_l 1 up] {d s1_gate g trim_enb s in}] \
     [list [mos nmos $switch_n_w $switch_l 1 up] {d s1_gate g trim_en s vth}] \
     [list [mos nmos $inverter_n_w $inverter_l 1 up] {d trim_enb g trim_en s vss}]]]
-block s1_nmos psub [concat $switches $s1_tail $s1_quad]
+block s1_nmos psub left [concat $switches $s1_tail $s1_quad]
 
-block s1_pmos nwell [list [list \
+block s1_pmos nwell left [list [list \
     [list [mos pmos $switch_p_w $switch_l 1 up] {d s1_gate g trim_en s in}] \
     [list [mos pmos $switch_p_w $switch_l 1 up] {d s1_gate g trim_enb s vth}] \
     [list [mos pmos $inverter_p_w $inverter_l 1 up] {d trim_enb g trim_en s vdd}]]]
 
-block s1_loads psub [loads $s1_load_w $s1_load_l $s1_load_segments {vdd trim_p} {vdd trim_n} vss s1_load]
+block s1_loads psub left [loads $s1_load_w $s1_load_l $s1_load_segments {vdd trim_p} {vdd trim_n} vss s1_load]
 
 # Stage 2
 
-set shift [list [list [list [rppd $s2_load_w $s2_shift_l] {t s2_top b vdd}]]]
-block s2_loads psub [concat $shift \
-    [loads $s2_load_w $s2_load_l $s2_load_segments {s2_top out2n} {s2_top out2p} vss s2_load]]
+set s2_loads [lindex [loads $s2_load_w $s2_load_l $s2_load_segments {s2_top out2n} {s2_top out2p} vss s2_load] 0]
+lappend s2_loads [list [rppd $s2_load_w $s2_shift_l] {t s2_top b vdd}]
+block s2_loads psub right [list $s2_loads]
 
 set s2_quad [quad nmos $s2_pair_w $s2_pair_l $s2_pair_nf \
     {d out2n g trim_n s s2_tail} {d out2p g trim_p s s2_tail} vss]
 set s2_tail [mirror nmos $s2_tail_w $s2_tail_l $s2_tail_units \
     {d ib2 g ib2 s vss} {d s2_tail g ib2 s vss} vss]
-block s2_nmos psub [concat $s2_tail $s2_quad]
+block s2_nmos psub right [concat $s2_tail $s2_quad]
 
 # Stage 3
 
@@ -251,7 +257,7 @@ set sink [mos nmos $s3_out_n_w $s3_out_n_l 1 up]
 set s3_sink [list [list [list $sink {d vss g vss s vss}] \
     [list $sink {d s3_mid g s3_mid s vss}] [list $sink {d cmp_n g s3_mid s vss}] \
     [list $sink {d vss g vss s vss}]]]
-block s3_nmos psub [concat $s3_sink $s3_tail $s3_quad]
+block s3_nmos psub right [concat $s3_sink $s3_tail $s3_quad]
 
 # Diode and fixed cross-coupled loads as one row in the order dp dn cn cp cp cn dn dp,
 # each device drawn as two parallel halves; the switched pair and its enables sit
@@ -271,81 +277,95 @@ set out [mos pmos [expr {$s3_out_p_w / 2.0 / $s3_out_p_nf}] $s3_out_p_l $s3_out_
 set outputs [list [list $out {d vdd g vdd s vdd}] [list $out {d cmp_n g s3_xp s vdd}] \
     [list $out {d s3_mid g s3_xn s vdd}] [list $out {d s3_mid g s3_xn s vdd}] \
     [list $out {d cmp_n g s3_xp s vdd}] [list $out {d vdd g vdd s vdd}]]
-block s3_pmos nwell [list $loads3 $outputs]
+block s3_pmos nwell left [list $loads3 $outputs]
 
-# Placement along x
+# Placement along x, each block from its own left edge
 
 load lipcom_core
-set right 0
-set index 0
+set placed {}
 foreach entry $blocks {
-    lassign $entry name well rows
+    lassign $entry name well column rows
     set rowlist {}
+    set right 0
     foreach row $rows {
         set x 0
         set items {}
         set low 1e9
         set high -1e9
+        set previous ""
         foreach item $row {
             lassign $item cell roles
             lassign $bbox($cell) x1 y1 x2 y2
-            set origin [expr {$x - $x1}]
-            lappend items [list $cell $origin $roles]
+            if {$previous ne "" && $previous ne $cell} {
+                set x [expr {$x - $gap($previous) + $mixed_gap}]
+            }
+            set previous $cell
+            lappend items [list $cell [expr {$x - $x1}] $roles]
             set low [expr {min($low, $y1)}]
             set high [expr {max($high, $y2)}]
+            set right [expr {max($right, $x + $x2 - $x1)}]
             set x [expr {$x + $x2 - $x1 + $gap($cell)}]
         }
-        set right [expr {max($right, $x)}]
         lappend rowlist [list $items $low $high]
     }
-    lappend placed [list $name $well $rowlist]
-}
-set ring_right [expr {$right + $ring_margin}]
-
-# Channels: below and above each row, holding {x y net kind} terminals where y
-# is relative to the row origin
-
-array set channel {}
-set row_id 0
-foreach entry $placed {
-    lassign $entry name well rowlist
-    set ring_net [expr {$well eq "nwell" ? "vdd" : "vss"}]
-    foreach row $rowlist {
-        lassign $row items low high
-        foreach where {below above} {set channel($row_id,$where) {}}
-        foreach item $items {
-            lassign $item cell origin roles
-            foreach terminal $terminals($cell) {
-                lassign $terminal dx dy role exit
-                set where [expr {$exit eq "up" ? "above" : "below"}]
-                lappend channel($row_id,$where) [list [expr {$origin + $dx}] $dy [dict get $roles $role] stub]
-            }
-        }
-        incr row_id
-    }
-    # The ring joins its supply through the channel under the block's first row
-    set first [expr {$row_id - [llength $rowlist]}]
-    lappend channel($first,below) [list $ring_right 0 $ring_net ring]
+    lappend placed [list $name $well $column $right $rowlist]
 }
 
 # Nets met in more than one channel, and every port, run on a Metal4 spine
-array set seen {}
-foreach key [array names channel] {
-    foreach terminal $channel($key) {
-        lappend seen([lindex $terminal 2]) $key
+# between the two columns of blocks
+set row_id 0
+set left_width 0
+foreach entry $placed {
+    lassign $entry name well column right rowlist
+    if {$column eq "left"} {set left_width [expr {max($left_width, $right)}]}
+    foreach row $rowlist {
+        foreach item [lindex $row 0] {
+            lassign $item cell origin roles
+            foreach terminal $terminals($cell) {
+                lappend seen([dict get $roles [lindex $terminal 2]]) $row_id,[lindex $terminal 3]
+            }
+        }
+        incr row_id
     }
 }
 set spines $ports
 foreach net [lsort [array names seen]] {
     if {[llength [lsort -unique $seen($net)]] > 1 && $net ni $spines} {lappend spines $net}
 }
-set spine_left [expr {$ring_right + 1.5}]
+set spine_left [expr {$left_width + $ring_margin + 1.5}]
 foreach net $spines {
     set spine_x($net) [expr {$spine_left + [lsearch $spines $net] * $spine_pitch}]
 }
+set right_column [expr {$spine_left + ([llength $spines] - 1) * $spine_pitch + 2.5 + $ring_margin}]
 
-# Tracks by the left-edge rule: nets whose spans leave a gap share a track
-proc tracks {terminals} {
+# Channels below and above each row hold {x y net kind} terminals, y relative to
+# the row origin. A block's ring joins its supply through the channel under its
+# first row, on the side that faces the spines.
+set row_id 0
+foreach entry $placed {
+    lassign $entry name well column right rowlist
+    set x0 [expr {$column eq "left" ? 0 : $right_column}]
+    set first $row_id
+    foreach row $rowlist {
+        foreach where {below above} {set channel($row_id,$where) {}}
+        foreach item [lindex $row 0] {
+            lassign $item cell origin roles
+            foreach terminal $terminals($cell) {
+                lassign $terminal dx dy role exit
+                set where [expr {$exit eq "up" ? "above" : "below"}]
+                lappend channel($row_id,$where) [list [expr {$x0 + $origin + $dx}] $dy [dict get $roles $role] stub]
+            }
+        }
+        incr row_id
+    }
+    set ring_x [expr {$column eq "left" ? $right + $ring_margin : $x0 - $ring_margin}]
+    lappend channel($first,below) [list $ring_x 0 [expr {$well eq "nwell" ? "vdd" : "vss"}] ring]
+}
+
+# Tracks by the left-edge rule: nets whose spans leave a gap share a track. A
+# spine net's track runs to its spine, or in the right column to the block's
+# edge, where it climbs to Metal5 so that it crosses the left column's tracks.
+proc tracks {terminals edge} {
     set spans {}
     foreach terminal $terminals {
         lappend xs([lindex $terminal 2]) [lindex $terminal 0]
@@ -353,7 +373,11 @@ proc tracks {terminals} {
     foreach net [lsort [array names xs]] {
         set x1 [tcl::mathfunc::min {*}$xs($net)]
         set x2 [tcl::mathfunc::max {*}$xs($net)]
-        if {[info exists ::spine_x($net)]} {set x2 $::spine_x($net)}
+        if {[info exists ::spine_x($net)]} {
+            set end [expr {$edge eq "" ? $::spine_x($net) : $edge}]
+            set x1 [expr {min($x1, $end)}]
+            set x2 [expr {max($x2, $end)}]
+        }
         if {$x2 - $x1 < 0.6} {set x2 [expr {$x1 + 0.6}]}
         lappend spans [list $x1 $x2 $net]
     }
@@ -373,8 +397,8 @@ proc tracks {terminals} {
 
 # Wires of one channel. Track 0 lies nearest the row, the others step away by
 # direction (+1 upward, -1 downward).
-proc wire_channel {terminals row_y near direction} {
-    lassign [tracks $terminals] count spans
+proc wire_channel {terminals edge row_y near direction} {
+    lassign [tracks $terminals $edge] count spans
     set half [expr {$::wire / 2.0}]
     foreach terminal $terminals {
         lassign $terminal x dy net kind
@@ -395,57 +419,68 @@ proc wire_channel {terminals row_y near direction} {
         lassign $span track x1 x2
         set ty [expr {$near + $direction * $track * $::track_pitch}]
         segment m3 $x1 $ty $x2 $ty
-        if {[info exists ::spine_x($net)]} {
-            via via3 $::spine_x($net) $ty
-            lappend ::spine_y($net) $ty
+        if {![info exists ::spine_x($net)]} continue
+        set x $::spine_x($net)
+        if {$edge eq ""} {
+            via via3 $x $ty
+        } else {
+            via via3 $edge $ty
+            segment m4 $edge $ty [expr {$edge - 0.5}] $ty
+            via via4 [expr {$edge - 0.5}] $ty
+            segment m5 [expr {$edge - 0.5}] $ty $x $ty
+            via via4 $x $ty
         }
+        lappend ::spine_y($net) $ty
     }
 }
 
-proc channel_height {terminals} {
-    set count [lindex [tracks $terminals] 0]
+proc channel_height {terminals edge} {
+    set count [lindex [tracks $terminals $edge] 0]
     if {$count == 0} {return $::row_gap}
     return [expr {2 * $::channel_margin + ($count - 1) * $::track_pitch}]
 }
 
-set y 0
+set y(left) 0
+set y(right) 0
 set row_id 0
 foreach entry $placed {
-    lassign $entry name well rowlist
-    set bottom $y
-    set y [expr {$y + $ring_margin}]
+    lassign $entry name well column right rowlist
+    set x0 [expr {$column eq "left" ? 0 : $right_column}]
+    set edge [expr {$column eq "left" ? "" : $x0 - $ring_margin - 0.8}]
+    set bottom $y($column)
+    set y0 [expr {$bottom + $ring_margin}]
     foreach row $rowlist {
         lassign $row items low high
-        set y [expr {$y + [channel_height $channel($row_id,below)]}]
-        set row_y [expr {$y - $low}]
-        wire_channel $channel($row_id,below) $row_y [expr {$y - $channel_margin}] -1
+        set y0 [expr {$y0 + [channel_height $channel($row_id,below) $edge]}]
+        set row_y [expr {$y0 - $low}]
+        wire_channel $channel($row_id,below) $edge $row_y [expr {$y0 - $channel_margin}] -1
         foreach item $items {
             lassign $item cell origin roles
-            box values [um $origin] [um $row_y] [um $origin] [um $row_y]
+            box values [um [expr {$x0 + $origin}]] [um $row_y] [um [expr {$x0 + $origin}]] [um $row_y]
             getcell $cell child 0 0
         }
-        set y [expr {$row_y + $high}]
-        wire_channel $channel($row_id,above) $row_y [expr {$y + $channel_margin}] 1
-        set y [expr {$y + [channel_height $channel($row_id,above)]}]
+        set y0 [expr {$row_y + $high}]
+        wire_channel $channel($row_id,above) $edge $row_y [expr {$y0 + $channel_margin}] 1
+        set y0 [expr {$y0 + [channel_height $channel($row_id,above) $edge]}]
         incr row_id
     }
-    set y [expr {$y + $ring_margin}]
+    set top [expr {$y0 + $ring_margin}]
 
     # Substrate or well ring on the block's edge
-    set width [expr {$ring_right + $ring_margin}]
-    set height [expr {$y - $bottom}]
-    set centre_x [expr {$ring_right - $width / 2.0}]
-    set centre_y [expr {$bottom + $height / 2.0}]
+    set x1 [expr {$x0 - $ring_margin}]
+    set x2 [expr {$x0 + $right + $ring_margin}]
+    set centre_x [expr {($x1 + $x2) / 2.0}]
+    set centre_y [expr {($bottom + $top) / 2.0}]
     box values [um $centre_x] [um $centre_y] [um $centre_x] [um $centre_y]
     if {$well eq "nwell"} {
-        sg13g2::guard_ring $width $height [dict merge $sg13g2::ruleset \
+        sg13g2::guard_ring [expr {$x2 - $x1}] [expr {$top - $bottom}] [dict merge $sg13g2::ruleset \
             {plus_diff_type nsd plus_contact_type nsc sub_type nwell guard_sub_surround 0}]
-        rect nwell [expr {-$ring_margin - 0.6}] [expr {$bottom - 0.6}] [expr {$ring_right + 0.6}] [expr {$y + 0.6}]
+        rect nwell [expr {$x1 - 0.6}] [expr {$bottom - 0.6}] [expr {$x2 + 0.6}] [expr {$top + 0.6}]
     } else {
-        sg13g2::guard_ring $width $height [dict merge $sg13g2::ruleset \
+        sg13g2::guard_ring [expr {$x2 - $x1}] [expr {$top - $bottom}] [dict merge $sg13g2::ruleset \
             {plus_diff_type psd plus_contact_type psc sub_type psub guard_sub_surround 0}]
     }
-    set y [expr {$y + $block_gap}]
+    set y($column) [expr {$top + $block_gap}]
 }
 
 # Spines, with the port labels on them
