@@ -47,7 +47,8 @@ set s3_out_n_w 1
 set s3_out_n_l 2
 
 # Routing pitches, um
-set track_pitch 0.5
+set track_pitch 0.6
+set signal_track_pitch 1.4
 set channel_margin 0.8
 set device_gap 0.6
 set resistor_gap 0.36
@@ -56,10 +57,12 @@ set row_gap 1.0
 set ring_margin 1.0
 set block_gap 2.5
 set mirror_columns 3
-set spine_pitch 0.5
+set spine_pitch 0.6
+set signal_pitch 1.5
 set wire 0.2
 
 set ports {in vth trim_en ib1 ib2 ib3 trim_p trim_n cmp_n vdd vss}
+set quiet_nets {vdd vss ib1 ib2 ib3 trim_en trim_enb in vth s1_gate s1_tail s2_tail s3_tail s2_top}
 
 # Geometry helpers
 
@@ -105,10 +108,19 @@ proc mos {type w l nf side} {
     # On a narrow short device the generator's gate via comes too close to the
     # source and drain vias, so the gate is lifted on Metal1 to a via of our own.
     set lifted [expr {$w < 0.58 && $l < 0.42}]
+
+    # One via at the exit end of each source and drain. A Metal2 strap along the
+    # whole finger would couple the drains to the sources.
+    set anchor [lindex {-1 +1} $top]
     set parameters [dict merge [sg13g2::sg13_lv_${type}_defaults] \
         [list w $w l $l nf $nf topc $top botc [expr {!$top}] conn_gates [expr {$nf > 1}] \
-            viagate [expr {$lifted ? 0 : 100}] guard 0 doports 0]]
+            viagate [expr {$lifted ? 0 : 100}] viasrc $anchor viadrn $anchor guard 0 doports 0]]
     sg13g2::sg13_lv_${type}_draw $parameters
+
+    # The generator shortens the via column where the gate has vias too
+    set column_height [expr {$w - 0.15}]
+    if {!$lifted && $top && $l < 0.42 && $w >= 0.58} {set column_height [expr {$w - 0.36}]}
+    set via_y [expr {-0.095 * $sign - ($column_height / 2.0 - 0.2) * $sign}]
 
     # Contact columns sit one gate length plus 0.38 apart. With a contact on one end
     # only, the generator moves the device 0.095 off the cell centre.
@@ -128,7 +140,7 @@ proc mos {type w l nf side} {
     set list {}
     for {set column 0} {$column <= $nf} {incr column} {
         set role [expr {$column % 2 ? "s" : "d"}]
-        lappend list [list [expr {($column - $nf / 2.0) * $pitch}] [expr {-0.095 * $sign}] $role $exit]
+        lappend list [list [expr {($column - $nf / 2.0) * $pitch}] $via_y $role $exit]
     }
     lappend list [list $gate_x $gate_y g $side]
     set ::terminals($name) $list
@@ -303,12 +315,21 @@ foreach entry $blocks {
             lappend items [list $cell [expr {$x - $x1}] $roles]
             set low [expr {min($low, $y1)}]
             set high [expr {max($high, $y2)}]
-            set right [expr {max($right, $x + $x2 - $x1)}]
-            set x [expr {$x + $x2 - $x1 + $gap($cell)}]
+            set extent [expr {$x + $x2 - $x1}]
+            set x [expr {$extent + $gap($cell)}]
         }
-        lappend rowlist [list $items $low $high]
+        set right [expr {max($right, $extent)}]
+        lappend rowlist [list $items $low $high $extent]
     }
-    lappend placed [list $name $well $column $right $rowlist]
+
+    # Rows of the left column end at the block's right edge, next to the spines
+    set aligned {}
+    foreach row $rowlist {
+        lassign $row items low high extent
+        set shift [expr {$column eq "left" ? $right - $extent : 0}]
+        lappend aligned [list [lmap item $items {lreplace $item 1 1 [expr {[lindex $item 1] + $shift}]}] $low $high]
+    }
+    lappend placed [list $name $well $column $right $aligned]
 }
 
 # Nets met in more than one channel, and every port, run on a Metal4 spine
@@ -328,15 +349,37 @@ foreach entry $placed {
         incr row_id
     }
 }
-set spines $ports
+set needed $ports
 foreach net [lsort [array names seen]] {
-    if {[llength [lsort -unique $seen($net)]] > 1 && $net ni $spines} {lappend spines $net}
+    if {[llength [lsort -unique $seen($net)]] > 1 && $net ni $needed} {lappend needed $net}
 }
-set spine_left [expr {$left_width + $ring_margin + 1.5}]
+
+# Quiet spines between the signal spines, so that no two signals run side by side
+set quiet [lmap net $needed {expr {$net in $quiet_nets ? $net : [continue]}}]
+set loud [lmap net $needed {expr {$net in $quiet_nets ? [continue] : $net}}]
+set spines {}
+foreach net $loud {
+    if {[llength $quiet]} {
+        lappend spines [lindex $quiet 0]
+        set quiet [lrange $quiet 1 end]
+    }
+    lappend spines $net
+}
+lappend spines {*}$quiet
+# Signal spines keep a wide space to their neighbours, since side-wall
+# coupling at the minimum space would double the load on the high-impedance
+# nodes.
+set x [expr {$left_width + $ring_margin + 1.5}]
+set previous ""
 foreach net $spines {
-    set spine_x($net) [expr {$spine_left + [lsearch $spines $net] * $spine_pitch}]
+    if {$previous ne ""} {
+        set quiet [expr {$net in $quiet_nets && $previous in $quiet_nets}]
+        set x [expr {$x + ($quiet ? $spine_pitch : $signal_pitch)}]
+    }
+    set spine_x($net) $x
+    set previous $net
 }
-set right_column [expr {$spine_left + ([llength $spines] - 1) * $spine_pitch + 2.5 + $ring_margin}]
+set right_column [expr {$x + 2.5 + $ring_margin}]
 
 # Channels below and above each row hold {x y net kind} terminals, y relative to
 # the row origin. A block's ring joins its supply through the channel under its
@@ -388,9 +431,25 @@ proc tracks {terminals edge} {
         set track 0
         while {$track < [llength $ends] && [lindex $ends $track] + 0.7 > $x1} {incr track}
         if {$track == [llength $ends]} {lappend ends $x2} else {lset ends $track $x2}
-        dict set result $net [list $track $x1 $x2]
+        dict set result $net $track
+        if {$net ni $::quiet_nets} {set loud($track) 1}
     }
-    return [list [llength $ends] $result]
+
+    # A signal's track keeps a wider space from its neighbours
+    set offsets {}
+    set offset 0
+    for {set track 0} {$track < [llength $ends]} {incr track} {
+        if {$track > 0} {
+            set wide [expr {[info exists loud($track)] || [info exists loud([expr {$track - 1}])]}]
+            set offset [expr {$offset + ($wide ? $::signal_track_pitch : $::track_pitch)}]
+        }
+        lappend offsets $offset
+    }
+    dict for {net track} $result {
+        set span [lsearch -inline -index 2 $spans $net]
+        dict set result $net [list [lindex $offsets $track] {*}[lrange $span 0 1]]
+    }
+    return [list $offset $result]
 }
 
 # Stacking, drawing and wiring
@@ -398,11 +457,11 @@ proc tracks {terminals edge} {
 # Wires of one channel. Track 0 lies nearest the row, the others step away by
 # direction (+1 upward, -1 downward).
 proc wire_channel {terminals edge row_y near direction} {
-    lassign [tracks $terminals $edge] count spans
+    set spans [lindex [tracks $terminals $edge] 1]
     set half [expr {$::wire / 2.0}]
     foreach terminal $terminals {
         lassign $terminal x dy net kind
-        set ty [expr {$near + $direction * [lindex [dict get $spans $net] 0] * $::track_pitch}]
+        set ty [expr {$near + $direction * [lindex [dict get $spans $net] 0]}]
         if {$kind eq "ring"} {
             set from [expr {$ty - 0.5 * $direction}]
             via via1 $x $from
@@ -416,8 +475,8 @@ proc wire_channel {terminals edge row_y near direction} {
         via via2 $x $ty
     }
     dict for {net span} $spans {
-        lassign $span track x1 x2
-        set ty [expr {$near + $direction * $track * $::track_pitch}]
+        lassign $span offset x1 x2
+        set ty [expr {$near + $direction * $offset}]
         segment m3 $x1 $ty $x2 $ty
         if {![info exists ::spine_x($net)]} continue
         set x $::spine_x($net)
@@ -435,9 +494,8 @@ proc wire_channel {terminals edge row_y near direction} {
 }
 
 proc channel_height {terminals edge} {
-    set count [lindex [tracks $terminals $edge] 0]
-    if {$count == 0} {return $::row_gap}
-    return [expr {2 * $::channel_margin + ($count - 1) * $::track_pitch}]
+    if {[llength $terminals] == 0} {return $::row_gap}
+    return [expr {2 * $::channel_margin + [lindex [tracks $terminals $edge] 0]}]
 }
 
 set y(left) 0
