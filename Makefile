@@ -18,8 +18,8 @@ $(BUILD)/lipcom_trim.vvp: rtl/lipcom_trim.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
-# Core layout from the kit's device generators; Magic leaves out EXTBlock, which the
-# second step adds
+# Core layout from the kit's device generators. Magic leaves out EXTBlock, so a
+# second step adds it.
 layout:
 	mkdir -p $(BUILD)/layout
 	rm -f $(BUILD)/layout/lipcom_core.gds
@@ -33,6 +33,6 @@ test:
 # Every configuration is run even after one fails; the pending list is printed last.
 check:
 	rm -rf $(BUILD)
-	$(MAKE) rtl test
+	$(MAKE) rtl layout test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

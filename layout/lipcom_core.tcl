@@ -33,7 +33,9 @@ set s2_tail_units 4
 set s3_pair_w 2
 set s3_pair_l 0.8
 set s3_pair_nf 1
-set s3_load_w 4
+set s3_diode_w 4
+set s3_cross_w 4
+set s3_switched_w 4
 set s3_load_l 0.2
 set s3_enable_w 4
 set s3_enable_l 0.13
@@ -117,7 +119,8 @@ proc mos {type w l nf side} {
             viagate [expr {$lifted ? 0 : 100}] viasrc $anchor viadrn $anchor guard 0 doports 0]]
     sg13g2::sg13_lv_${type}_draw $parameters
 
-    # The generator shortens the via column where the gate has vias too
+    # The generator shortens the via column where the gate has vias too. It takes
+    # a negative coverage for no via, so only cells with the gate on top are short.
     set column_height [expr {$w - 0.15}]
     if {!$lifted && $top && $l < 0.42 && $w >= 0.58} {set column_height [expr {$w - 0.36}]}
     set via_y [expr {-0.095 * $sign - ($column_height / 2.0 - 0.2) * $sign}]
@@ -274,14 +277,16 @@ block s3_nmos psub right [concat $s3_sink $s3_tail $s3_quad]
 # Diode and fixed cross-coupled loads as one row in the order dp dn cn cp cp cn dn dp,
 # each device drawn as two parallel halves; the switched pair and its enables sit
 # symmetrically at the ends.
-set half [mos pmos [expr {$s3_load_w / 2.0}] $s3_load_l 1 up]
-set switched [mos pmos $s3_load_w $s3_load_l 1 up]
+set diode [mos pmos [expr {$s3_diode_w / 2.0}] $s3_load_l 1 up]
+set cross [mos pmos [expr {$s3_cross_w / 2.0}] $s3_load_l 1 up]
+set switched [mos pmos $s3_switched_w $s3_load_l 1 up]
 set enable [mos pmos $s3_enable_w $s3_enable_l 1 up]
 set loads3 [list [list $enable {d vdd g vdd s vdd}] \
     [list $enable {d s3_swp g trim_en s vdd}] [list $switched {d s3_xp g s3_xn s s3_swp}]]
 foreach name {dp dn cn cp cp cn dn dp} {
     set roles [dict get {dp {d s3_xp g s3_xp} dn {d s3_xn g s3_xn} cp {d s3_xp g s3_xn} cn {d s3_xn g s3_xp}} $name]
-    lappend loads3 [list $half [concat $roles s vdd]]
+    set cell [expr {[string index $name 0] eq "d" ? $diode : $cross}]
+    lappend loads3 [list $cell [concat $roles s vdd]]
 }
 lappend loads3 [list $switched {d s3_xn g s3_xp s s3_swn}] [list $enable {d s3_swn g trim_en s vdd}] \
     [list $enable {d vdd g vdd s vdd}]
@@ -366,15 +371,15 @@ foreach net $loud {
     lappend spines $net
 }
 lappend spines {*}$quiet
-# Signal spines keep a wide space to their neighbours, since side-wall
-# coupling at the minimum space would double the load on the high-impedance
-# nodes.
+
+# Signal spines keep a wide space to their neighbours. At the minimum space the
+# side-wall coupling would load the high-impedance nodes several times over.
 set x [expr {$left_width + $ring_margin + 1.5}]
 set previous ""
 foreach net $spines {
     if {$previous ne ""} {
-        set quiet [expr {$net in $quiet_nets && $previous in $quiet_nets}]
-        set x [expr {$x + ($quiet ? $spine_pitch : $signal_pitch)}]
+        set calm [expr {$net in $quiet_nets && $previous in $quiet_nets}]
+        set x [expr {$x + ($calm ? $spine_pitch : $signal_pitch)}]
     }
     set spine_x($net) $x
     set previous $net

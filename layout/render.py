@@ -13,13 +13,14 @@ view = lay.LayoutView()
 view.load_layout(source, True)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 view.max_hier()
-view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 
-# Keep the layout's aspect ratio in a picture about 900 pixels tall
-box = view.box()
-height = 900
-width = max(200, int(height * box.width() / box.height()))
+# A picture 600 pixels tall in the layout's own proportions
+box = view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0)
+height = 600
+width = int(height * box.width() / box.height())
+view.resize(width, height)
+view.zoom_box(box)
 view.save_image(target, width, height)
