@@ -5,10 +5,12 @@ BUILD    := build
 JOBS     ?= 2
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CROSSINGS := ss_hot_high:1.32 ff_cold_high:1.32 ss_passives_low:1.08 ff_passives_high:1.08
 
-.PHONY: all rtl test check crossings
-all: rtl
+.PHONY: all rtl test check layout rules crossings
+all: rtl layout
 	signoff sim signoff/lipcom.toml whole --corner tt
 
 rtl: $(BUILD)/lipcom_trim.vvp
@@ -18,18 +20,31 @@ $(BUILD)/lipcom_trim.vvp: rtl/lipcom_trim.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
+# Core layout from the kit's device generators. Magic leaves out EXTBlock, so a
+# second step adds it.
+layout:
+	mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/lipcom_core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lipcom_core.tcl </dev/null >$(BUILD)/layout/magic.log 2>&1
+	test -s $(BUILD)/layout/lipcom_core.gds || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/add_extblock.py $(BUILD)/layout/lipcom_core.gds
+
+# Own measurement of LU.b and the wide-metal spacing on the drawn core
+rules: layout
+	$(KLAYOUT_PYTHON) scripts/layout_rules.py $(BUILD)/layout/lipcom_core.gds
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run even after one fails; the pending list is printed last.
 check:
 	rm -rf $(BUILD)
-	$(MAKE) rtl test
+	$(MAKE) rtl layout rules test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Each block's shortest bench at the crossings of the ranges, outside CI; results in build/crossings/
-crossings: rtl
+crossings: rtl layout
 	mkdir -p $(BUILD)/crossings
 	for crossing in $(CROSSINGS); do \
 	  signoff sim crossings/lipcom.toml delay hysteresis startup step --corner $${crossing%:*} \
