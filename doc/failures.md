@@ -91,3 +91,32 @@ and timestep failures stop a bench, and a sweep that really fails still ends in 
 The trigger bench counted trig edges as the mean of a 0/1 difference times its length and
 printed 8.9e-16 errors where there were none. Fix: the count is rounded to the nearest integer
 in the trigger and chatter benches.
+
+## Core layout: DRC on the generated devices
+The first run of the core layout script gave 78 M2.b errors, because the kit generator draws a
+gate bar on one-finger devices too, 0.15 um from the source and drain wiring of the 0.5/4 um
+tail units. Fix: conn_gates is set only for devices of more than one finger. On the 0.5/0.13 um
+trim_en inverter the generator's gate via sat 0.118 um from the source and drain vias (M2.b), so
+that gate is lifted on Metal1 to a via of the script's own. A Via1 on the 0.16 um Metal1 of a
+guard ring failed V1.c, V1.c1 and M2.c1, and now lands on a 0.3 um Metal1 pad with a full
+Metal2 end cap. The 24 um level-shift resistor drawn 0.36 um from the 107 um stage-2 loads failed
+Sal.d, so resistors of different cells are 1.0 um apart.
+
+## Core layout: shorts between the two columns
+With the blocks in two columns, Metal3 tracks from both sides overlapped between the supply and
+signal spines and shorted ib2 to trim_n and ib3 to vss (M3.b, V3.b, and an LVS mismatch). Fix:
+the tracks of the right column climb to Metal5 at the block edge and cross the left column's
+tracks there.
+
+## Extracted core twice as slow as the schematic
+The first extracted core gave 21.3 ns of delay at tt against 11.3 ns on the schematic without
+wire loads. Cause: 95 to 126 fF on trim_n, out2n and the stage-3 nodes, mostly side-wall
+coupling between spines and tracks 0.3 um apart and up to 250 um long. Fix: the rows are aligned
+to the spines, signal spines alternate with quiet ones at 1.5 um pitch, signal tracks sit 1.4 um
+apart, and each source or drain leaves its device through one via at the exit end instead of a
+full-length Metal2 strap. The nodes now carry about 27 fF and the delay at tt is 14.7 ns
+(`signoff run signoff/lipcom_core.toml`, extracted core).
+
+## Lost via anchor in the layout script
+A via placed with the coverage "+1" lost its anchor because `expr` turned the string into the
+number 1, which left one net open at LVS. Fix: the string is passed on unchanged.
