@@ -4,15 +4,17 @@
 * beta multiplier, K = 4
 * xm2 is cascoded because these devices gain 4 to 5 % of current per 100 mV of drain voltage, even at long L,
 * which made the core current follow the supply. xmc1 stacks on the xm1 diode and holds the drain of xm2
-* about 75 mV above vbn, close to the drain voltage of xm1.
-xmc1 vbnc vbnc vbn vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 1/8 of xmc2 in W/L
-xm1 vbn vbn vss vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ W/L 20 keeps 2 uA in weak inversion
-xmc2 vbpc vbnc nmid vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ same as xm1, low gate drive
-xm2a nmid vbn degen vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ four copies of xm1 for K
-xm2b nmid vbn degen vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xm2c nmid vbn degen vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xm2d nmid vbn degen vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xrb degen vss vss rppd w=1u l=83u b=0 $ R_b, 21 kOhm for 2 uA at 27 C
+* within 20 to 75 mV of vbn, close to the drain voltage of xm1.
+* xm1 and xm2 are copies of the stage-1 input device at its current density, so the input pair's gm
+* follows 1/R_b at the pair's own inversion level, which is moderate, not weak.
+xmc1 vbnc vbnc vbn vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/4 of xmc2 in W/L
+xm1 vbn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ quarter of a stage-1 input device, same L and current density
+xmc2 vbpc vbnc nmid vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as xm1, low gate drive
+xm2a nmid vbn degen vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four copies of xm1 for K
+xm2b nmid vbn degen vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm2c nmid vbn degen vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm2d nmid vbn degen vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrb degen vss vss rppd w=1u l=107u b=0 $ R_b, 27.6 kOhm, 2.1 uA at 27 C
 
 * pMOS cascode diode
 * The drop across xrc sets the cascode gate, so the mirror devices keep about 0.2 V across them without a second bias branch.
@@ -40,10 +42,10 @@ xpc4 ib2 vbpc pmid4 vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u 
 xpm5 pmid5 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpc5 ib3 vbpc pmid5 vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* iref mirror, 22 legs
+* iref mirror, 17 legs
 * We take the cascode gate from iref itself: the wide diode xnb carries the reference current above the legs,
 * so no second branch is needed and vbuc follows vbu across corners. A DAC leg is one xnc and one xnm,
-* so I_unit = 2/22 of iref (91 nA). The leg count here retunes the step.
+* so I_unit = 2/17 of iref (118 nA). The leg count here retunes the step.
 * iref and vbuc are one node in effect; xrin only gives each port its own net.
 xrin iref vbuc vss rppd w=1u l=10u b=0
 xnb vbuc vbuc vbu vss sg13_lv_nmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ wide, leaves about 0.11 V across the reference cascodes
@@ -64,11 +66,6 @@ xnc14 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1
 xnc15 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnc16 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnc17 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc18 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc19 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc20 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc21 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc22 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnm1 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ DAC leg sink, long for matching
 xnm2 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnm3 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -86,11 +83,6 @@ xnm14 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1
 xnm15 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnm16 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnm17 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm18 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm19 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm20 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm21 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm22 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wire loads
 xcw1 vbn vss cparasitic c=2f

@@ -8,19 +8,23 @@ xsn2 gate trim_en vth vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 xsp2 gate trim_enb vth vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as the in switch
 
 * input pair
-xm1 trim_p gate tail vss sg13_lv_nmos w=40u l=0.2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ 8 um2 for offset, weak inversion, short L raises Vgs for headroom
-xm2 trim_n vth tail vss sg13_lv_nmos w=40u l=0.2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ matches xm1
+xm1 trim_p gate tail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ W/L 8 at 9 uA for moderate inversion, L 1 for Vgs at fast_hot, 8 um2 for offset
+xm2 trim_n vth tail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ matches xm1
 
 * loads
-xr1 vdd trim_p vss rppd w=1u l=89u b=0 $ 23 kOhm, 94 mV drop at 4 uA
-xr2 vdd trim_n vss rppd w=1u l=89u b=0 $ matches xr1
+xr1 vdd trim_p vss rppd w=1u l=57u b=0 $ 14.8 kOhm, 133 mV drop at 9 uA, A1 about 2.1
+xr2 vdd trim_n vss rppd w=1u l=57u b=0 $ matches xr1
 
 * tail mirror
-xmb ib1 ib1 vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long L keeps the 1:4 ratio within 3 %
-xmt1 tail ib1 vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit of xmb
-xmt2 tail ib1 vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit of xmb
-xmt3 tail ib1 vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit of xmb
-xmt4 tail ib1 vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit of xmb
+xmb ib1 ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ W/L 0.5 for a low Vdsat under the tail, long L for the ratio
+xmt1 tail ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of xmb
+xmt2 tail ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of xmb
+xmt3 tail ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of xmb
+xmt4 tail ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of xmb
+xmt5 tail ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of xmb
+xmt6 tail ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of xmb
+xmt7 tail ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of xmb
+xmt8 tail ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of xmb
 
 * wire loads
 xcw1 gate vss cparasitic c=2f

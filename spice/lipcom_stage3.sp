@@ -2,21 +2,24 @@
 .subckt lipcom_stage3 inp inn trim_en ib3 out vdd vss
 
 * pair
-xm1 xp inp tail vss sg13_lv_nmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ narrow for Vgs, so the pair stays saturated under the pMOS loads
-xm2 xn inn tail vss sg13_lv_nmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xm1
+* Keep the pair in weak inversion. Its trip voltage is then n*UT*ln(k) and moves with T alone,
+* while a pair in moderate inversion adds the spread of its current and mobility across corners.
+xm1 xp inp tail vss sg13_lv_nmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ W/L 15, short L holds Vgs up for the latched device
+xm2 xn inn tail vss sg13_lv_nmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matches xm1
 
 * diode loads
-xmdp xp xp vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide and short for low Vsg and small node capacitance
-xmdn xn xn vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xmdp
+xmdp xp xp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ L 0.3 lowers Vsg below that of L 0.2, sets most of the hysteresis spread
+xmdn xn xn vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matches xmdp
 
 * The fixed cross-coupled part equals the diode. In trim mode the pair and load output
 * conductances keep the loop gain below one, so the stage has high gain and no hysteresis.
-xmcp xp xn vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ k = 1 in trim mode
-xmcn xn xp vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xmcp
+xmcp xp xn vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ k = 1 in trim mode
+xmcn xn xp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matches xmcp
 
 * switched cross-coupled part
-xmsp xp xn swp vdd sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ k = 2 in normal mode, sets the 6 mV input hysteresis
-xmsn xn xp swn vdd sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xmsp
+* Hysteresis peaks near k = 3.6 and falls steeply above it, so k stays at 3 on the rising side.
+xmsp xp xn swp vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ two diode fingers, k = 3 in normal mode
+xmsn xn xp swn vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ matches xmsp
 xmep swp trim_en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ a few mV drop at the switched current
 xmen swn trim_en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xmep
 
@@ -31,7 +34,7 @@ xmt6 tail ib3 vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u p
 xmt7 tail ib3 vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit of xmb
 
 * output mirror
-xmop out xp vdd vdd sg13_lv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ diode W/L, longer L for trim-mode gain
+xmop out xp vdd vdd sg13_lv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ near the diode W/L, longer L for trim-mode gain
 xmon mid xn vdd vdd sg13_lv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches xmop
 xmmd mid mid vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small gate area for the falling edge
 xmmo out mid vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xmmd
