@@ -1,0 +1,163 @@
+"""The comparator core's gain devices and tail mirrors, found by their connections in a netlist.
+
+The same rules read the schematic (stage subcircuits under lipcom_core) and the flat extracted
+core, whose devices are renumbered but whose nets keep their names.
+"""
+
+import math
+from dataclasses import dataclass
+
+from measure import MeasurementError
+
+MOS_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+SUPPLIES = {"vdd", "vss"}
+CORE = "lipcom_core"
+
+
+@dataclass(frozen=True)
+class Mos:
+    path: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+
+    @property
+    def polarity(self):
+        return MOS_MODELS[self.model]
+
+    @property
+    def diffusions(self):
+        return {self.drain, self.source}
+
+    def other_diffusion(self, net):
+        return self.source if self.drain == net else self.drain
+
+
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped, in lower case."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = raw.split(" $")[0].split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasurementError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """{name: (ports, body lines)} of every .subckt in a netlist."""
+    circuits, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            if current is not None or len(words) < 2:
+                raise MeasurementError(f"unexpected .subckt line: {line}")
+            current = words[1]
+            circuits[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise MeasurementError(".ends without .subckt")
+            current = None
+        elif current is not None:
+            circuits[current][1].append(line)
+    if current is not None:
+        raise MeasurementError(f"subcircuit {current} has no .ends")
+    return circuits
+
+
+def flatten(circuits, top=CORE):
+    """Every MOS below the subcircuit top, named by its instance path as ngspice names it."""
+    if top not in circuits:
+        raise MeasurementError(f"the netlist holds no subcircuit {top}")
+    devices = []
+
+    def expand(name, nets, prefix):
+        ports, body = circuits[name]
+        for line in body:
+            words = line.split()
+            if words[0][0] == "m":
+                raise MeasurementError(f"a MOS must be a kit subcircuit instance: {line}")
+            if words[0][0] != "x":
+                continue
+            head = [word for word in words if "=" not in word]
+            instance, model, nodes = head[0], head[-1], head[1:-1]
+            local = [nets.get(node, prefix + node) for node in nodes]
+            if model in MOS_MODELS:
+                if len(nodes) != 4:
+                    raise MeasurementError(f"a MOS needs four nodes: {line}")
+                devices.append(Mos(prefix.replace("/", ".") + instance, model, local[0], local[1], local[2]))
+            elif model in circuits:
+                inner_ports = circuits[model][0]
+                if len(nodes) != len(inner_ports):
+                    raise MeasurementError(f"{instance} gives {len(nodes)} nodes to {model}, which has {len(inner_ports)} ports")
+                expand(model, dict(zip(inner_ports, local)), prefix + instance + "/")
+
+    ports = circuits[top][0]
+    expand(top, {port: port for port in ports}, "")
+    return devices
+
+
+def judged(devices):
+    """The devices that the headroom row holds, as (device, role) in netlist order.
+
+    Roles: "pair" for the input devices of the resistor-loaded stages, "tail" for tail mirror
+    outputs, "mirror" for the diodes that feed them. Left out are the trim_en switches and the
+    trim_en inverter, dummies, and the active-load stage (its pair drains meet pMOS drains), which
+    has latched to one side at the trip point, so its load and output devices sit in triode by design.
+    """
+    control = {"trim_en"}
+    switched_n = {device.other_diffusion("vss") for device in devices
+                  if device.polarity == "n" and device.gate == "trim_en" and "vss" in device.diffusions}
+    switched_p = {device.other_diffusion("vdd") for device in devices
+                  if device.polarity == "p" and device.gate == "trim_en" and "vdd" in device.diffusions}
+    control |= switched_n & switched_p
+
+    def active(device):
+        return device.gate not in control | SUPPLIES and len(device.diffusions) == 2
+
+    nmos = [device for device in devices if device.polarity == "n" and active(device)]
+    pmos_diffusions = {net for device in devices if device.polarity == "p" for net in device.diffusions}
+
+    tails = [device for device in nmos if "vss" in device.diffusions and device.other_diffusion("vss") not in SUPPLIES]
+    tail_nets = {device.other_diffusion("vss") for device in tails}
+    pairs, real_tails = [], set()
+    for net in tail_nets:
+        members = [device for device in nmos if net in device.diffusions and "vss" not in device.diffusions]
+        if len({device.gate for device in members}) < 2:
+            continue
+        real_tails.add(net)
+        if not any(device.other_diffusion(net) in pmos_diffusions for device in members):
+            pairs += members
+    tails = [device for device in tails if device.other_diffusion("vss") in real_tails]
+    mirror_gates = {device.gate for device in tails}
+    mirrors = [device for device in nmos
+               if device.gate in mirror_gates and device.diffusions == {device.gate, "vss"}]
+
+    if not pairs:
+        raise MeasurementError("no resistor-loaded differential pair found in the core")
+    if not tails:
+        raise MeasurementError("no tail mirror found in the core")
+    roles = {id(device): "pair" for device in pairs}
+    roles |= {id(device): "tail" for device in tails}
+    roles |= {id(device): "mirror" for device in mirrors}
+    return [(device, roles[id(device)]) for device in devices if id(device) in roles]
+
+
+def smallest_margin(readings):
+    """(vds - vdss, key) of the reading with the least margin; readings are (key, vds, vdss)."""
+    worst = None
+    for key, vds, vdss in readings:
+        if not all(map(math.isfinite, (vds, vdss))):
+            raise MeasurementError(f"{key}: vds {vds} or vdss {vdss} is not a number")
+        margin = vds - vdss
+        if worst is None or margin < worst[0]:
+            worst = (margin, key)
+    if worst is None:
+        raise MeasurementError("no device was read")
+    return worst
