@@ -95,8 +95,10 @@ let outside = (t gt 1.1u)*(1 - window)
 let false_edges = floor(mean(edges*outside)*length(t) + 0.5)
 
 let errors = not_done + missed + false_edges
+let trim_level = (2 * trim_sgn - 1) * (trim_mag + 0.5)
 echo "trim_sgn = $&trim_sgn"
 echo "trim_mag = $&trim_mag"
+echo "trim_level = $&trim_level"
 echo "errors = $&errors"
 .endc
 .end

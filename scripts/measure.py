@@ -113,3 +113,36 @@ def read_columns(path):
     for index, name in enumerate(names):
         columns.setdefault(name, [row[index] for row in rows])
     return columns
+
+
+def switching_value(values, reading, level):
+    """The one entry of values at which reading crosses level, in either direction, interpolated.
+
+    values and reading are sampled together along a sweep, and reading must cross level exactly
+    once over the whole sweep.
+    """
+    if len(values) != len(reading) or len(values) < 2:
+        raise MeasurementError("a switching point needs two equal sequences of at least two points")
+    found = []
+    for i in range(1, len(reading)):
+        a, b = reading[i - 1] - level, reading[i] - level
+        if any(map(math.isnan, (a, b, values[i - 1], values[i]))):
+            raise MeasurementError("a sequence holds NaN")
+        if (a < 0 <= b) or (a >= 0 > b):
+            found.append(values[i - 1] + (values[i] - values[i - 1]) * a / (a - b))
+    if len(found) != 1:
+        raise MeasurementError(f"expected one crossing of {level:g}, found {len(found)}")
+    return found[0]
+
+
+def trim_mode_offset(switching_out2, held_out2, gain):
+    """Input-referred offset seen in trim mode, signed as the normal-mode offset.
+
+    switching_out2 is the stage-2 differential output at which cmp switches in trim mode,
+    held_out2 the same output at the held word in trim mode, and gain the signed gain from in
+    to that output in normal mode. The result is how far in would have to move from vth to
+    bring the stage-2 output to the switching point.
+    """
+    if not all(map(math.isfinite, (switching_out2, held_out2, gain))) or abs(gain) < 1e-3:
+        raise MeasurementError(f"no input-referred offset from a gain of {gain!r}")
+    return (switching_out2 - held_out2) / gain

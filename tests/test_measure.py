@@ -96,3 +96,45 @@ def test_trim_range_takes_the_smaller_shift_in_either_order():
 
 def test_trim_range_of_a_dac_that_shifts_the_wrong_way_is_negative():
     assert measure.trim_range(0.980, 1.005, 0.955) < 0
+
+
+def trim_mode_sweep(switching_out2, cmp_falls=True, points=81):
+    """Stage-2 output and cmp along a probe sweep, for a stage 3 that switches at switching_out2."""
+    out2 = [-4e-3 + 8e-3 * i / (points - 1) for i in range(points)]
+    low, high = (0.0, 1.2) if cmp_falls else (1.2, 0.0)
+    return out2, [low if v > switching_out2 else high for v in out2]
+
+
+@pytest.mark.parametrize("cmp_falls", [True, False])
+def test_switching_value_of_known_sweep(cmp_falls):
+    out2, cmp = trim_mode_sweep(1.03e-3, cmp_falls)
+    # grid of 0.1 mV, so the interpolated point lies within one grid step
+    assert measure.switching_value(out2, cmp, 0.6) == pytest.approx(1.03e-3, abs=0.1e-3)
+
+
+def test_switching_value_refuses_chatter_no_crossing_and_bad_input():
+    out2, cmp = trim_mode_sweep(1.03e-3)
+    chatter = cmp[:]
+    chatter[20] = 0.0
+    with pytest.raises(measure.MeasurementError):
+        measure.switching_value(out2, chatter, 0.6)
+    with pytest.raises(measure.MeasurementError):
+        measure.switching_value(out2, [1.2] * len(out2), 0.6)
+    with pytest.raises(measure.MeasurementError):
+        measure.switching_value(out2, cmp[:-1], 0.6)
+    with pytest.raises(measure.MeasurementError):
+        measure.switching_value(out2[:40] + [float("nan")] + out2[41:], cmp, 0.6)
+
+
+def test_trim_mode_offset_known_answer_and_sign():
+    # stage 3 switches at +3 mV, the held word leaves the stage-2 output at -2 mV, gain -25:
+    # in must fall by 0.2 mV to reach the switching point
+    assert measure.trim_mode_offset(3e-3, -2e-3, -25.0) == pytest.approx(-0.2e-3, abs=0.005e-3)
+    assert measure.trim_mode_offset(3e-3, -2e-3, 25.0) == pytest.approx(0.2e-3, abs=0.005e-3)
+    assert measure.trim_mode_offset(-2e-3, 3e-3, 25.0) == pytest.approx(-0.2e-3, abs=0.005e-3)
+
+
+@pytest.mark.parametrize("gain", [0.0, float("nan"), float("inf")])
+def test_trim_mode_offset_refuses_a_missing_gain(gain):
+    with pytest.raises(measure.MeasurementError):
+        measure.trim_mode_offset(3e-3, -2e-3, gain)
