@@ -120,3 +120,23 @@ full-length Metal2 strap. The nodes now carry about 27 fF and the delay at tt is
 ## Lost via anchor in the layout script
 A via placed with the coverage "+1" lost its anchor because `expr` turned the string into the
 number 1, which left one net open at LVS. Fix: the string is passed on unchanged.
+
+## Reference start left the core off at slow_cold
+The start-up bench starts the core a third time with a 1 uA kick from the bench, to give the
+final currents that the ramp start and the held start are judged against. The kick first went
+into vbn, and at slow_cold the core stayed off (0.3 nA). Cause: the kick raised the gates of
+xm1 and xm2, but the xm2 cascode xmc2 had no gate drive, so no current reached the pMOS mirror.
+Fix: the kick enters at vbnc, the top of the stacked diode.
+
+## Device names in an ngspice loop
+A foreach loop over the devices of the constant-gm core built probes such as
+`@n.xdut.xbias.$device.nsg13_lv_nmos[gm]`, which ngspice does not expand, since it reads the
+dot after the variable as part of its name. Fix: the sums over xm2a to xm2d are written out.
+
+## Start-up on leakage alone
+With the start-up device disconnected, the core still started from the zero-current state at tt
+(6.6 us) and fast_hot (0.6 us), on about 15 nA of subthreshold current through xmc2 and the four
+xm2 devices at zero gate voltage. Only slow_cold stays off (and its 1 us ramp start takes 9.2
+us), so the planted fault startup_device_open fails the startup row there alone. Nothing was
+changed to make the leakage start harder; the start-up device is what makes the start certain
+at every corner.
