@@ -4,17 +4,18 @@
 * beta multiplier, K = 4
 * xm2 is cascoded because these devices gain 4 to 5 % of current per 100 mV of drain voltage, even at long L,
 * which made the core current follow the supply. xmc1 stacks on the xm1 diode and holds the drain of xm2
-* within 20 to 75 mV of vbn, close to the drain voltage of xm1.
-* xm1 and xm2 are copies of the stage-1 input device at its current density, so the input pair's gm
-* follows 1/R_b at the pair's own inversion level, which is moderate, not weak.
+* 60 to 110 mV above vbn, close to the drain voltage of xm1.
+* xm1 and xm2 run at the current per square (W/L) of the stage-1 input devices, so the input pair's gm
+* follows 1/R_b at the pair's own inversion level, which is moderate, not weak. Their L is three times
+* the pair's for matching: a 3 mV mismatch between xm1 and xm2 moves every stage current by 5 %.
 xmc1 vbnc vbnc vbn vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/4 of xmc2 in W/L
-xm1 vbn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ quarter of a stage-1 input device, same L and current density
-xmc2 vbpc vbnc nmid vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as xm1, low gate drive
-xm2a nmid vbn degen vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four copies of xm1 for K
-xm2b nmid vbn degen vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm2c nmid vbn degen vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm2d nmid vbn degen vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrb degen vss vss rppd w=1u l=107u b=0 $ R_b, 27.6 kOhm, 2.1 uA at 27 C
+xm1 vbn vbn vss vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ W/L a quarter of a stage-1 input device at a quarter of its current
+xmc2 vbpc vbnc nmid vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same as xm1, low gate drive
+xm2a nmid vbn degen vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ four copies of xm1 for K
+xm2b nmid vbn degen vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xm2c nmid vbn degen vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xm2d nmid vbn degen vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xrb degen vss vss rppd w=1u l=108u b=0 $ R_b, 27.9 kOhm, 2.1 uA at 27 C
 
 * pMOS cascode diode
 * The drop across xrc sets the cascode gate, so the mirror devices keep about 0.2 V across them without a second bias branch.
