@@ -1,15 +1,15 @@
 # Run from the project root by `make layout`.
 
 # Stage-1 sizes, um
-set s1_pair_w 40
-set s1_pair_l 0.2
-set s1_pair_nf 2
+set s1_pair_w 8
+set s1_pair_l 1
+set s1_pair_nf 1
 set s1_load_w 1
-set s1_load_l 89
+set s1_load_l 57
 set s1_load_segments 4
-set s1_tail_w 0.5
-set s1_tail_l 4
-set s1_tail_units 4
+set s1_tail_w 4
+set s1_tail_l 8
+set s1_tail_units 8
 set switch_n_w 1
 set switch_p_w 2
 set switch_l 0.13
@@ -30,13 +30,14 @@ set s2_tail_l 4
 set s2_tail_units 4
 
 # Stage-3 sizes, um
-set s3_pair_w 2
-set s3_pair_l 0.8
+set s3_pair_w 6
+set s3_pair_l 0.4
 set s3_pair_nf 1
-set s3_diode_w 4
-set s3_cross_w 4
-set s3_switched_w 4
-set s3_load_l 0.2
+set s3_diode_w 6
+set s3_cross_w 6
+set s3_switched_w 12
+set s3_switched_nf 2
+set s3_load_l 0.3
 set s3_enable_w 4
 set s3_enable_l 0.13
 set s3_tail_w 0.5
@@ -279,7 +280,7 @@ block s3_nmos psub right [concat $s3_sink $s3_tail $s3_quad]
 # symmetrically at the ends.
 set diode [mos pmos [expr {$s3_diode_w / 2.0}] $s3_load_l 1 up]
 set cross [mos pmos [expr {$s3_cross_w / 2.0}] $s3_load_l 1 up]
-set switched [mos pmos $s3_switched_w $s3_load_l 1 up]
+set switched [mos pmos [expr {$s3_switched_w / $s3_switched_nf}] $s3_load_l $s3_switched_nf up]
 set enable [mos pmos $s3_enable_w $s3_enable_l 1 up]
 set loads3 [list [list $enable {d vdd g vdd s vdd}] \
     [list $enable {d s3_swp g trim_en s vdd}] [list $switched {d s3_xp g s3_xn s s3_swp}]]
