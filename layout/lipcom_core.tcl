@@ -10,6 +10,7 @@ set s1_load_segments 4
 set s1_tail_w 4
 set s1_tail_l 8
 set s1_tail_units 8
+set s1_tail_columns 2
 set switch_n_w 1
 set switch_p_w 2
 set switch_l 0.13
@@ -28,6 +29,7 @@ set s2_shift_l 24
 set s2_tail_w 0.5
 set s2_tail_l 4
 set s2_tail_units 4
+set s2_tail_columns 3
 
 # Stage-3 sizes, um
 set s3_pair_w 6
@@ -43,6 +45,7 @@ set s3_enable_l 0.13
 set s3_tail_w 0.5
 set s3_tail_l 4
 set s3_tail_units 7
+set s3_tail_columns 3
 set s3_out_p_w 8
 set s3_out_p_l 0.4
 set s3_out_p_nf 2
@@ -59,7 +62,6 @@ set mixed_gap 1.0
 set row_gap 1.0
 set ring_margin 1.0
 set block_gap 2.5
-set mirror_columns 3
 set spine_pitch 0.6
 set signal_pitch 1.5
 set wire 0.2
@@ -187,9 +189,10 @@ proc quad {type w l nf a b dummy} {
         [list [list $upper $off] [list $upper $b] [list $upper $a] [list $upper $off]]]
 }
 
-# Mirror: the diode in the middle of the output units, folded into rows of at
-# most mirror_columns devices with a dummy at each end
-proc mirror {type w l units diode output dummy} {
+# Mirror: the diode in the middle of the output units. Rows of at most the given
+# number of devices are taken from both ends of the line in turn, so the diode's row
+# stays in the middle, and each row has a dummy at both ends.
+proc mirror {type w l units columns diode output dummy} {
     set cell [mos $type $w $l 1 up]
     set off [list $cell [list d $dummy g $dummy s $dummy]]
     set devices {}
@@ -198,9 +201,19 @@ proc mirror {type w l units diode output dummy} {
         lappend devices [list $cell $output]
     }
     if {$units == 0} {lappend devices [list $cell $diode]}
+    set front {}
+    set back {}
+    while {[llength $devices] > $columns} {
+        lappend front [lrange $devices 0 [expr {$columns - 1}]]
+        set devices [lrange $devices $columns end]
+        if {[llength $devices] > $columns} {
+            set back [linsert $back 0 [lrange $devices end-[expr {$columns - 1}] end]]
+            set devices [lrange $devices 0 end-$columns]
+        }
+    }
     set rows {}
-    for {set i 0} {$i < [llength $devices]} {incr i $::mirror_columns} {
-        lappend rows [list $off {*}[lrange $devices $i [expr {$i + $::mirror_columns - 1}]] $off]
+    foreach row [concat $front [list $devices] $back] {
+        lappend rows [list $off {*}$row $off]
     }
     return $rows
 }
@@ -236,7 +249,7 @@ proc loads {w l segments a_nets b_nets dummy prefix} {
 
 set s1_quad [quad nmos $s1_pair_w $s1_pair_l $s1_pair_nf \
     {d trim_p g s1_gate s s1_tail} {d trim_n g vth s s1_tail} vss]
-set s1_tail [mirror nmos $s1_tail_w $s1_tail_l $s1_tail_units \
+set s1_tail [mirror nmos $s1_tail_w $s1_tail_l $s1_tail_units $s1_tail_columns \
     {d ib1 g ib1 s vss} {d s1_tail g ib1 s vss} vss]
 set switches [list [list \
     [list [mos nmos $switch_n_w $switch_l 1 up] {d s1_gate g trim_enb s in}] \
@@ -259,7 +272,7 @@ block s2_loads psub right [list $s2_loads]
 
 set s2_quad [quad nmos $s2_pair_w $s2_pair_l $s2_pair_nf \
     {d out2n g trim_n s s2_tail} {d out2p g trim_p s s2_tail} vss]
-set s2_tail [mirror nmos $s2_tail_w $s2_tail_l $s2_tail_units \
+set s2_tail [mirror nmos $s2_tail_w $s2_tail_l $s2_tail_units $s2_tail_columns \
     {d ib2 g ib2 s vss} {d s2_tail g ib2 s vss} vss]
 block s2_nmos psub right [concat $s2_tail $s2_quad]
 
@@ -267,7 +280,7 @@ block s2_nmos psub right [concat $s2_tail $s2_quad]
 
 set s3_quad [quad nmos $s3_pair_w $s3_pair_l $s3_pair_nf \
     {d s3_xp g out2p s s3_tail} {d s3_xn g out2n s s3_tail} vss]
-set s3_tail [mirror nmos $s3_tail_w $s3_tail_l $s3_tail_units \
+set s3_tail [mirror nmos $s3_tail_w $s3_tail_l $s3_tail_units $s3_tail_columns \
     {d ib3 g ib3 s vss} {d s3_tail g ib3 s vss} vss]
 set sink [mos nmos $s3_out_n_w $s3_out_n_l 1 up]
 set s3_sink [list [list [list $sink {d vss g vss s vss}] \
