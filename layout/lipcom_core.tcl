@@ -37,7 +37,7 @@ set s3_pair_l 0.4
 set s3_pair_nf 1
 set s3_diode_w 6
 set s3_cross_w 6
-set s3_switched_w 12
+set s3_switched_w 12.6
 set s3_switched_nf 2
 set s3_load_l 0.3
 set s3_enable_w 4

@@ -8,20 +8,28 @@
 * xm1 and xm2 run at the current per square (W/L) of the stage-1 input devices, so the input pair's gm
 * follows 1/R_b at the pair's own inversion level, which is moderate, not weak. Their L is three times
 * the pair's for matching: a 3 mV mismatch between xm1 and xm2 moves every stage current by 5 %.
-xmc1 vbnc vbnc vbn vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/4 of xmc2 in W/L
-xm1 vbn vbn vss vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ W/L a quarter of a stage-1 input device at a quarter of its current
-xmc2 vbpc vbnc nmid vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same as xm1, low gate drive
-xm2a nmid vbn degen vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ four copies of xm1 for K
+* 1/4 of xmc2 in W/L
+xmc1 vbnc vbnc vbn vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* W/L a quarter of a stage-1 input device at a quarter of its current
+xm1 vbn vbn vss vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* same as xm1, low gate drive
+xmc2 vbpc vbnc nmid vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* four copies of xm1 for K
+xm2a nmid vbn degen vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xm2b nmid vbn degen vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xm2c nmid vbn degen vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xm2d nmid vbn degen vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xrb degen vss vss rppd w=1u l=108u b=0 $ R_b, 27.9 kOhm, 2.1 uA at 27 C
+* R_b, 27.9 kOhm, 2.1 uA at 27 C
+xrb degen vss vss rppd w=1u l=108u b=0
 
 * pMOS cascode diode
 * The drop across xrc sets the cascode gate, so the mirror devices keep about 0.2 V across them without a second bias branch.
-xpm1 pmid1 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ strong inversion for matching
-xpc1 vbp vbpc pmid1 vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide, low gate drive
-xrc vbp vbpc vss rppd w=0.5u l=175u b=0 $ 90 kOhm, 0.18 V at 2 uA
+* strong inversion for matching
+xpm1 pmid1 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* wide, low gate drive
+xpc1 vbp vbpc pmid1 vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 90 kOhm, 0.18 V at 2 uA
+xrc vbp vbpc vss rppd w=0.5u l=175u b=0
 
 * pMOS leg into the nMOS diode
 xpm2 pmid2 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -30,10 +38,13 @@ xpc2 vbnc vbpc pmid2 vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u
 * start-up
 * The pull-up always conducts (40 to 70 nA), so the core cannot rest at zero current at any ramp rate.
 * Once vbn is up, xns2 holds kick within a few mV of vss and xns1 is off.
-xps1 kick vss pullup vdd sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, long pull-up
+* weak, long pull-up
+xps1 kick vss pullup vdd sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xps2 pullup vss vdd vdd sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xns2 kick vbn vss vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ copy of xm1, far stronger than the pull-up
-xns1 vbp kick vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow and long, low leakage once off
+* far stronger than the pull-up
+xns2 kick vbn vss vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* narrow and long, low leakage once off
+xns1 vbp kick vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * stage bias outputs, 1:1 with the core
 xpm3 pmid3 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -49,8 +60,10 @@ xpc5 ib3 vbpc pmid5 vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u 
 * so I_unit = 2/17 of iref (118 nA). The leg count here retunes the step.
 * iref and vbuc are one node in effect; xrin only gives each port its own net.
 xrin iref vbuc vss rppd w=1u l=10u b=0
-xnb vbuc vbuc vbu vss sg13_lv_nmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ wide, leaves about 0.11 V across the reference cascodes
-xnc1 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ DAC leg cascode
+* wide, leaves about 0.11 V across the reference cascodes
+xnb vbuc vbuc vbu vss sg13_lv_nmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+* DAC leg cascode
+xnc1 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnc2 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnc3 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnc4 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -67,7 +80,8 @@ xnc14 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1
 xnc15 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnc16 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnc17 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm1 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ DAC leg sink, long for matching
+* DAC leg sink, long for matching
+xnm1 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnm2 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnm3 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnm4 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

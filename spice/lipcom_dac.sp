@@ -2,15 +2,18 @@
 
 * one unit, two legs matching the iref mirror legs
 .subckt lipcom_dac_unit en enb sgn sgnb trim_p trim_n vbu vbuc vdd vss
-xsink1 mid1 vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ iref leg sink
-xcasc1 drain vbuc mid1 vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ iref leg cascode
+* iref leg sink
+xsink1 mid1 vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* iref leg cascode
+xcasc1 drain vbuc mid1 vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsink2 mid2 vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcasc2 drain vbuc mid2 vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * enable or dump to vdd
 * A disabled unit dumps its current into vdd instead of stopping, so its sink and cascode stay biased
 * and a code change settles on the load nodes within a few hundred ns.
-xen drain en steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, low charge injection
+* minimum, low charge injection
+xen drain en steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdump vdd enb drain vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * sign

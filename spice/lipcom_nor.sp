@@ -3,24 +3,34 @@
 
 * blanking stretch, fast charge and slow rppd discharge
 xen en_b trim_en vdd vss sg13g2_inv_1
-xm1 hold en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ charges hold within 1.5 ns
-xr1 hold tail vss rppd w=0.5u l=24u b=15 $ 200 kOhm, 100 ns stretch with xm3
-xm2 tail en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ on-resistance negligible beside the rppd
-xm3 vss hold vss vss sg13_lv_nmos w=6.5u l=6.5u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u $ about 0.5 pF of gate capacitance, an eighth of the cmim area
+* charges hold within 1.5 ns
+xm1 hold en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 200 kOhm, 100 ns stretch with xm3
+xr1 hold tail vss rppd w=0.5u l=24u b=15
+* on-resistance negligible beside the rppd
+xm2 tail en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* about 0.5 pF of gate capacitance, an eighth of the cmim area
+xm3 vss hold vss vss sg13_lv_nmos w=6.5u l=6.5u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u
 
 * Schmitt inverter on the slow node
-xm4 upper hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nMOS for a mid-rail trip
+* twice the nMOS for a mid-rail trip
+xm4 upper hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm5 hold_b hold upper vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm6 upper hold_b vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ lowers the falling threshold
-xm7 hold_b hold lower vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives only a kit inverter
+* lowers the falling threshold
+xm6 upper hold_b vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* drives only a kit inverter
+xm7 hold_b hold lower vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm8 lower hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm9 lower hold_b vdd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ raises the rising threshold
+* raises the rising threshold
+xm9 lower hold_b vdd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmask mask hold_b vdd vss sg13g2_inv_1
 
 * output NOR, mask device on the supply side
-xm10 stack mask vdd vdd sg13_lv_pmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u $ series pair, 1.45 ns rise into 200 fF
+* series pair, 1.45 ns rise into 200 fF
+xm10 stack mask vdd vdd sg13_lv_pmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u
 xm11 trig cmp_n stack vdd sg13_lv_pmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u
-xm12 trig cmp_n vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.56u pd=1.56u $ 1.5 ns fall into 200 fF
+* 1.5 ns fall into 200 fF
+xm12 trig cmp_n vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.56u pd=1.56u
 xm13 trig mask vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.56u pd=1.56u
 
 * wiring
