@@ -17,7 +17,8 @@ xmcp xp xn vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=
 xmcn xn xp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matches xmcp
 
 * switched cross-coupled part
-* Hysteresis peaks near k = 3.6 and falls steeply above it, so k stays at 3.1 on the rising side.
+* A sweep of this width with an 8/0.4 um pair put the hysteresis peak at k = 3.6, with a steep fall
+* above it, so k stays at 3.1, on the rising side.
 xmsp xp xn swp vdd sg13_lv_pmos w=12.6u l=0.3u ng=2 as=4.284p ad=2.394p ps=26.56u pd=13.36u $ k = 3.1 in normal mode, centres the hysteresis of the mismatch samples
 xmsn xn xp swn vdd sg13_lv_pmos w=12.6u l=0.3u ng=2 as=4.284p ad=2.394p ps=26.56u pd=13.36u $ matches xmsp
 xmep swp trim_en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ a few mV drop at the switched current
