@@ -4,7 +4,8 @@ Design review
 The plan was read by reviewers who had only the specification and the plan, and each finding
 below was worked through by hand before any circuit existed. The table keeps what was found, how
 the design answers it, and the test or run in this project that covers it. Cases 10 and 11 come
-from a second reading of the plan and were checked with the first-cut circuit.
+from a second reading of the plan and were checked with the first-cut circuit. Cases 12 to 20
+come from a reading of the first cut and of its clean-clone sign-off run, block by block.
 
 .. list-table::
    :header-rows: 1
@@ -94,3 +95,71 @@ from a second reading of the plan and were checked with the first-cut circuit.
      - The step bench solves, for every one of the 64 levels, the input that balances the
        stage-1 outputs, and takes all 63 steps from these. The centre step is set near 0.73 mV.
      - rows ``trim_step_min`` and ``trim_step_max``
+   * - 12
+     - Stage 1 in weak inversion. At fast_hot, 1.08 V, in at 1.03 V, vth 1.0 V and full-scale trim
+       the input device had 72 mV of Vds against 139 mV of Vdsat and A1 fell to 1.96. At slow_cold
+       the pair carried about half its tail as trim imbalance at level +31, so the top step was
+       1.3 times the centre step (1.077 mV).
+     - serious
+     - The pair moved to moderate inversion (W/L 8, 8 um2 a device, 9 uA tail) with a 133 mV load
+       drop, the constant-gm core's devices run at the pair's current per square, the stage-1 tail
+       mirror is built of 4/8 um devices, and the DAC unit is 2/17 of iref. Stage 2 is unchanged.
+     - rows ``trim_step_min`` and ``trim_step_max`` at vth 0.75 and 1.0 V; project row
+       ``headroom``
+   * - 13
+     - Hysteresis of the mismatch samples: 7 of 60 outside 4 to 9 mV, while the hysteresis row,
+       which runs without mismatch, passed at 4.16 mV.
+     - serious
+     - Case 12 narrows the gain spread; stage 3 keeps its pair in weak inversion (6/0.4 um) and
+       its switched cross-coupled part is set to k = 3.1, which centres the samples.
+     - project row ``hysteresis_seeds`` (``trim.hysteresis_mv``, 20 samples at every corner)
+   * - 14
+     - Offset after trim reached 0.93 mV, of which half a step gave at most 0.54 mV and the rest
+       was the difference between the offset that the search sees in trim mode and the offset in
+       normal mode.
+     - serious
+     - Smaller largest step (case 12). The trim bench prints, for every sample, the signed residual
+       (``residual_mv``), the trim-mode offset at the held word (``trim_mode_mv``) and their
+       difference (``mode_difference_mv``).
+     - row ``offset_trimmed``; stretch project row ``residual_sigma`` (3 sigma of the signed
+       residual)
+   * - 15
+     - The start-up bench could not fail, since the core also started on leakage with its start-up
+       device removed.
+     - serious
+     - The bench also starts the core from the zero-current state (gates held, then released) and
+       prints the core's loop gain from its devices' gm and R_b, checked against a small-signal
+       step. The fault ``startup_device_open`` disconnects the start-up device. The core still
+       starts on leakage at tt and fast_hot, so the fault is caught at slow_cold only.
+     - row ``startup``; project row ``bias_loop_gain``; fault ``startup_device_open``
+   * - 16
+     - The whole-circuit run at nominal tt ends at plus or minus half a step, so the search was
+       tried only near zero.
+     - minor
+     - Three mismatch samples at tt run through the whole circuit, and the bench prints the level
+       that each finds.
+     - project row ``function_seeds``
+   * - 17
+     - Untrimmed offset sigma 3.15 mV (stretch 3 mV) with 53 uW of 140 uW spent.
+     - minor
+     - A larger stage-3 pair (6/0.4 um in place of 2/0.8 um) and larger loads; the stage-1 pair
+       keeps 8 um2 a device. 2.53 to 2.57 mV on 20 samples a corner (schematic run).
+     - stretch row ``offset_sigma``
+   * - 18
+     - SPICE comments mixed ``$`` and ``;``. netgen reads neither as a comment: it takes the words
+       behind them as device parameters, and ``k = 1`` in a comment became a property.
+     - minor
+     - Every comment stands on a line of its own behind ``*``, which ngspice and netgen both read.
+     - LVS of the drawn core (``signoff run signoff/lipcom_core.toml``)
+   * - 19
+     - Carrying the lost A1 in stage 2 instead (A2 of 3.6 to 5.4) leaves the stage-2 pair 15 to 55
+       mV of Vds at fast_hot, 1.08 V, small trim.
+     - serious
+     - A1 is kept in stage 1; stage 2's gain and common mode are unchanged.
+     - project row ``headroom``, which also runs at levels of plus and minus 1/2
+   * - 20
+     - With a moderate-inversion pair the stage-1 tail node falls to about 0.25 V at slow_cold,
+       vth 0.75 V, where the 0.5/4 um tail-mirror devices need 0.23 to 0.25 V.
+     - serious (to check)
+     - The stage-1 tail mirror is built of 4/8 um devices (W/L 0.5, low Vdsat).
+     - project row ``headroom`` at slow_cold, vth 0.75 V
