@@ -30,6 +30,7 @@ class Ngspice:
         self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
         self.log = open(log_path, "w")
         self.errors = []
+        self.fallbacks = 0
         self.exited = False
         self._callbacks = (_SEND_CHAR(self._print), _SEND_STAT(lambda *_: 0), _EXIT(self._exit))
         self.lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
@@ -51,6 +52,8 @@ class Ngspice:
                 line = line[len(prefix):]
         self.log.write(line + "\n")
         lowered = line.lower()
+        if "transient op started" in lowered:
+            self.fallbacks += 1
         if re.search(r"^error|error:|fatal|timestep too small|no such (command|vector)|not available|aborted", lowered):
             self.errors.append(line.strip())
         return 0
@@ -61,7 +64,14 @@ class Ngspice:
         return 0
 
     def command(self, text):
+        """Runs one command. `fallbacks` then counts the points that ngspice solved as a transient.
+
+        ngspice falls back to a transient operating point, with only a note, when gmin and source
+        stepping fail. Near a latch's trip point that can settle the wrong way, so a caller that
+        reads a latch from a sweep checks it.
+        """
         self.errors.clear()
+        self.fallbacks = 0
         self.log.write(f"> {text}\n")
         self.lib.ngSpice_Command(text.encode())
         self.log.flush()

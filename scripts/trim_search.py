@@ -45,11 +45,23 @@ def stage2(bench):
 
 
 def mid_point(bench, span, step, **word):
-    """Mid-point of the up and down trip points from DC sweeps, which keep the latch state."""
+    """Mid-point of the up and down trip points from DC sweeps, which keep the latch state.
+
+    Where ngspice had to solve a point of either sweep as a transient, the latch may have settled
+    the wrong way there, so the trip points are taken from a ramp at RAMP_RATE instead.
+    """
     bench.word(**word)
     up_in, up_out = bench.sweep(bench.vth - span, bench.vth + span, step)
+    fallbacks = bench.spice.fallbacks
     down_in, down_out = bench.sweep(bench.vth + span, bench.vth - span, step)
-    up, down = measure.trip_points(up_in + down_in[1:], up_out + down_out[1:], bench.vdd / 2)
+    fallbacks += bench.spice.fallbacks
+    if fallbacks:
+        print(f"mid_point: {fallbacks} sweep points solved as transients at {word}, taken from a ramp",
+              file=sys.stderr)
+        vin, trig = bench.ramp(bench.vth - span, bench.vth + span, RAMP_RATE)
+        up, down = measure.trip_points(vin, trig, bench.vdd / 2)
+    else:
+        up, down = measure.trip_points(up_in + down_in[1:], up_out + down_out[1:], bench.vdd / 2)
     return (up + down) / 2
 
 

@@ -138,3 +138,15 @@ def test_trim_mode_offset_known_answer_and_sign():
 def test_trim_mode_offset_refuses_a_missing_gain(gain):
     with pytest.raises(measure.MeasurementError):
         measure.trim_mode_offset(3e-3, -2e-3, gain)
+
+
+def test_transient_fallback_is_counted():
+    from ngshared import Ngspice
+    spice = Ngspice.__new__(Ngspice)
+    spice.log = open("/dev/null", "w")
+    spice.errors, spice.fallbacks = [], 0
+    for line in ("stdout Note: Starting source stepping", "stdout Warning: source stepping failed",
+                 "stdout Note: Transient op started", "stdout Note: Transient op finished successfully"):
+        spice._print(line.encode(), 0, None)
+    assert spice.fallbacks == 1
+    assert spice.errors == []
