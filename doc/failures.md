@@ -47,7 +47,7 @@ for two runs. Cause: every DC sweep starts from a fresh operating point, which n
 stepping in this circuit. Fix: after the first level, each sweep covers only +-2 mV about the
 point one step on from the last, which halved the run.
 
-## Trim step window missed at the extreme corners (open)
+## Trim step window missed at the extreme corners
 The step moves with the rppd corner (R_b), 1.22:1 between the resistor corners, and at the cold
 corner the input pair, which carries the whole trim imbalance at the trip point, is about 1.3
 times less sensitive at full scale than at the centre (weak inversion, tanh law). The ratio of
@@ -59,22 +59,29 @@ window of 0.65 to 1.0 mV (1.54), so re-centring the unit current cannot meet bot
 | 1 | 2/23 of iref, 87 nA | 0.626 mV, missed | 1.005 mV, missed | 19.3 mV, missed |
 | 2 | 2/22 of iref, 91 nA | 0.654 mV | 1.077 mV, missed | 20.2 mV |
 
-Both attempts are `signoff sim` runs of the step and trim benches at every corner on the
-schematic. Attempt 2 is the design now. The remaining fix needs less imbalance at full scale
-(the pair nearer moderate inversion, or source degeneration) together with a new stage-3 k to
-keep the hysteresis window, and it is not made yet.
+| 3 | 2/17 of iref, 118 nA, pair 12/1.5 um in moderate inversion | 0.726 mV | 0.944 mV | |
+| 4 | 2/17 of iref, pair 8/1 um in moderate inversion, R_b 108 um | 0.716 mV | 0.917 mV | 20.6 mV |
 
-## Stage 1 leaves saturation at fast_hot with full-scale trim (open)
+Each attempt is a `signoff sim` run of the step and trim benches at every corner on the
+schematic. Attempts 1 and 2 kept the weak-inversion pair. Attempt 3 moved the pair to moderate
+inversion (case 12 of the design review) and met the window, but left stage 1 only 25 mV of
+Vds - Vdsat at fast_hot (see below). Attempt 4 is the design now: the top step is within 1.03 of
+the centre step at every corner, and the row is met.
+
+## Stage 1 leaves saturation at fast_hot with full-scale trim
 With in at 1.03 V, vdd 1.08 V and 3 uA of trim current on one side, the input-side drain is
 only 75 to 92 mV above the source at fast_hot, and A1 falls to 1.96 there. Cause: the load drop
 grows with the constant-gm tail at 85 C while the pair's Vgs is only about 0.2 V at ff. The
-trigger and trim-range rows still pass at fast_hot, but the margin is small.
+trigger and trim-range rows still passed at fast_hot, but the margin was small. Fix: the
+moderate-inversion pair with its higher Vgs; the headroom row now shows at least 34 mV of
+Vds - Vdsat on every pair and tail device at fast_hot.
 
-## Hysteresis under mismatch at slow_cold (open)
+## Hysteresis under mismatch at slow_cold
 The trim bench, which also measures the hysteresis of the trimmed word, finds 3.54 mV on one of
 20 mismatch samples at slow_cold (limit 4 mV). The hysteresis row itself runs without mismatch
 and finds 4.16 mV at its worst, so the window is too narrow at the cold end. Cause: A1 below its
-target, which moved stage 3 to k = 2 and left the cold corner close to the limit.
+target, which moved stage 3 to k = 2 and left the cold corner close to the limit. Fix: the
+re-sized core below; the hysteresis_seeds row gives 4.57 mV at the lowest sample at slow_cold.
 
 ## Ramp stopped at the iref node
 One mismatch sample at tt stopped the trim bench's ramp with a timestep too small at the iref
@@ -140,3 +147,40 @@ xm2 devices at zero gate voltage. Only slow_cold stays off (and its 1 us ramp st
 us), so the planted fault startup_device_open fails the startup row there alone. Nothing was
 changed to make the leakage start harder; the start-up device is what makes the start certain
 at every corner.
+
+## Stage-1 pair at L = 1.5 um
+A 12/1.5 um stage-1 pair in moderate inversion met the trim-step window but left stage 1 only
+25 mV of Vds - Vdsat at fast_hot (vth 1.0 V, level -31.5), against the headroom row's 30 mV.
+Cause: at the longer L the threshold is lower, so the same gm/Id comes at a lower Vgs. Fix: 8/1
+um, same area, which gives about 20 mV more Vgs - Vdsat and 36 mV of margin there.
+
+## Stage 3 with a weak-inversion pair and small loads
+An 8/0.8 um stage-3 pair under 4/0.2 um loads gave 1.08, 2.95 and 4.52 mV of hysteresis at
+slow_cold, tt and fast_hot, because the pair device on the latched side went deep into triode.
+Fix: a short-L pair (6/0.4 um) that holds its Vgs up, and loads of L = 0.3 um for a lower Vsg.
+
+## Hysteresis not monotonic in the cross-coupled ratio
+With the 8/0.4 um pair and 6/0.3 um loads the hysteresis peaked near k = 3.6 and fell steeply
+beyond it: a switched width of 16.8 um gave 4.60 mV at slow_cold and 20 um gave 2.59 mV. Fix: k
+stays on the rising side at 3.1 (12.6 um switched devices).
+
+## Bias core too small for matching
+With 2/1 um devices in the constant-gm core, a threshold mismatch of about 3 mV between xm1 and
+xm2 moved every stage current by about 5 %. The gain to stage 2 then spread with a sigma of 0.54,
+and the lowest sample hysteresis at slow_cold fell to 4.18 mV. Fix: 6/3 um devices at the same
+current per square, which brought that sigma to 0.26 and the lowest sample to 4.57 mV after the
+last adjustment of k and R_b.
+
+## A raw offset taken from a transient operating point
+One mismatch sample at fast_hot gave a trim range of 20.57 mV, while its found word of +3.5
+pointed to a raw offset near 2.9 mV. Cause: at one point of the DC sweep near the trip point,
+gmin and source stepping failed and ngspice fell back to a transient operating point with only a
+note, which flipped the latch early and read a raw offset of 0.07 mV. The same sweep run alone
+read 2.9 mV. Fix: the bench counts these fallbacks, and where a trip-point sweep had one it takes
+the trip points from a 2 mV/us ramp instead.
+
+## LU.b missed with the re-sized stage-1 tail
+The nine 4/8 um tail-mirror devices of stage 1 in rows of three, with a dummy at each end, made
+the block 46 um wide inside its ring, and N+ in the middle rows lay 24.0 um from a substrate tie
+(limit 20). Found by `make rules`. Fix: rows of two with the diode on a row of its own in the
+middle, which keeps it at the centre of the units; the farthest N+ is now 19.0 um from a tie.
