@@ -18,9 +18,12 @@ trims the residual input offset to at most 1 mV.
 ```
 
 The three stages form the usual continuous-time comparator with internal positive feedback:
-two resistively loaded nMOS pairs in weak inversion, then a pair whose cross-coupled pMOS load
-gives the hysteresis. The stage tails come from a self-biased constant-gm core, so every gain is
-a ratio of rppd resistors and the hysteresis at the input holds over temperature. The DAC unit is
+two resistively loaded nMOS pairs, then a pair whose cross-coupled pMOS load gives the
+hysteresis. The stage-1 pair runs in moderate inversion, so it carries the full-scale trim
+imbalance without losing gain and stays saturated at the top of the input range; stage 2 and the
+stage-3 pair run in weak inversion. The stage tails come from a self-biased constant-gm core whose
+devices run at the stage-1 pair's current per square, so the pair's gm follows 1/R_b and every
+gain is close to a ratio of rppd resistors. The DAC unit is
 a fixed fraction of iref, so one trim step (I_unit/gm1) moves only with the rppd sheet. In trim
 mode both input gates see vth, the switched half of the cross-coupled load is off, and the
 search reads the comparator through a kit inverter. Each of its six decisions waits 256 clocks
@@ -60,12 +63,26 @@ gives).
 Everything that is not met yet stands in `signoff/pending` with its figure and reason, and
 `doc/failures.md` keeps the design failures met on the way.
 
+## Layout
+
+Stages one to three, the input switch and the trim_en inverter are drawn by layout/lipcom_core.tcl
+from the kit's Magic device generators: the pairs of stages one and two as common-centroid quads
+with dummies, the rppd loads interdigitated in four segments with dummy ends, stage 3's diode and
+cross-coupled loads in one common-centroid row, every block in its own substrate or n-well ring,
+and the wiring on Metal2 to Metal5 between two columns of blocks. The bias, the DAC and the output
+gate stay schematic, with estimated wire loads.
+
+![Core layout](doc/lipcom_core_layout.png)
+
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | compiles the search for d_cosim and runs the whole circuit at the typical corner: power-up, reset, the trim search, then pulses on the input; prints the trim word found and the error count |
-| `make check` | builds everything from source, runs the measurement tests, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make check` | builds everything from source (the search and the core layout), measures LU.b and the wide-metal spacing on the core, runs the measurement tests, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+`make layout` and `make rules` run the layout steps alone, and `make crossings` runs each block's
+shortest bench at the four crossing corners outside CI (doc/crossings.md).
 
 CI (`.ci/run`) installs what it uses and calls `make check`.
 
@@ -94,8 +111,12 @@ rst_n, trim_en and cmp.
 | spice/lipcom_dac.sp | 1, 2, 4, 8 and 16 repeated units and the half cell, steered by sgn |
 | spice/lipcom_nor.sp | output NOR with the trim_en stretch |
 | rtl/lipcom_trim.sv | trim search |
+| layout/lipcom_core.tcl | Magic script that draws the core from the kit's device generators (`make layout`) |
+| layout/add_extblock.py, layout/render.py | EXTBlock over the rppd bodies, which Magic leaves out; the picture below |
 | benches/ | plain ngspice decks, one per row |
-| scripts/ | the step and trim benches (ngspice as a shared library) and their measurements |
+| scripts/ | the step, trim and headroom benches (ngspice as a shared library), their measurements, and our own measurement of two layout rules |
+| crossings/lipcom.toml | the four crossing corners of `make crossings` |
+| doc/ | design review, design failures, crossings record, core layout picture |
 
 ## Tools
 
