@@ -40,7 +40,7 @@ def logic_level(volts, vdd):
 
 
 def crossing(x, y, level, rising):
-    """The one x at which y crosses level in the given direction, linearly interpolated."""
+    """The one x at which y crosses level in the given direction (either, for None), interpolated."""
     if len(x) != len(y) or len(x) < 2:
         raise MeasurementError("a crossing needs two equal sequences of at least two points")
     found = []
@@ -48,10 +48,12 @@ def crossing(x, y, level, rising):
         a, b = y[i - 1] - level, y[i] - level
         if any(map(math.isnan, (a, b, x[i - 1], x[i]))):
             raise MeasurementError("a sequence holds NaN")
-        if (a < 0 <= b) if rising else (a >= 0 > b):
+        up, down = a < 0 <= b, a >= 0 > b
+        if (up or down) if rising is None else (up if rising else down):
             found.append(x[i - 1] + (x[i] - x[i - 1]) * a / (a - b))
     if len(found) != 1:
-        raise MeasurementError(f"expected one {'rising' if rising else 'falling'} crossing of {level:g}, found {len(found)}")
+        direction = {None: "", True: "rising ", False: "falling "}[rising]
+        raise MeasurementError(f"expected one {direction}crossing of {level:g}, found {len(found)}")
     return found[0]
 
 
@@ -121,18 +123,7 @@ def switching_value(values, reading, level):
     values and reading are sampled together along a sweep, and reading must cross level exactly
     once over the whole sweep.
     """
-    if len(values) != len(reading) or len(values) < 2:
-        raise MeasurementError("a switching point needs two equal sequences of at least two points")
-    found = []
-    for i in range(1, len(reading)):
-        a, b = reading[i - 1] - level, reading[i] - level
-        if any(map(math.isnan, (a, b, values[i - 1], values[i]))):
-            raise MeasurementError("a sequence holds NaN")
-        if (a < 0 <= b) or (a >= 0 > b):
-            found.append(values[i - 1] + (values[i] - values[i - 1]) * a / (a - b))
-    if len(found) != 1:
-        raise MeasurementError(f"expected one crossing of {level:g}, found {len(found)}")
-    return found[0]
+    return crossing(values, reading, level, rising=None)
 
 
 def trim_mode_offset(switching_out2, held_out2, gain):
