@@ -19,12 +19,12 @@ def deck(vdd, vth):
 .param vdd={vdd} vth={vth}
 
 * supplies and reference; the word drivers have their own supply, and the reference
-* source has the output capacitance of a real one, without which a ramp can stop on a
-* timestep too small at the iref node
+* source has 1 pF of output capacitance, as a pad and a real source present, without which
+* a ramp can stop on a timestep too small at the iref node
 vsup vdd 0 {{vdd}}
 vdig vdig 0 {{vdd}}
 iref vdd iref 1u
-cref iref 0 100f
+cref iref 0 1p
 
 * threshold and input, each through 2 kOhm
 vthr vth_src 0 {{vth}}

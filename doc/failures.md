@@ -184,3 +184,10 @@ The nine 4/8 um tail-mirror devices of stage 1 in rows of three, with a dummy at
 the block 46 um wide inside its ring, and N+ in the middle rows lay 24.0 um from a substrate tie
 (limit 20). Found by `make rules`. Fix: rows of two with the diode on a row of its own in the
 middle, which keeps it at the centre of the units; the farthest N+ is now 19.0 um from a tie.
+
+## Ramp stopped at the iref node again
+With the extracted core, one of 60 samples of the clean-clone sign-off run (tt, sample 10) stopped
+the trimmed-word ramp of the trim bench with a timestep too small at the iref node, although the
+bench source there had 100 fF of output capacitance. Fix: 1 pF, which a pad and a real bench
+source present anyway. The same ten samples at tt then ran through (`signoff sim
+signoff/lipcom.toml trim --corner tt --samples 10`).
