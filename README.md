@@ -31,37 +31,69 @@ and is a majority vote over the last 127 of them.
 
 ## Results
 
-Every figure below comes from one `make check` run (`signoff run signoff/lipcom.toml`) on a
-clean clone of commit ea1e5f4, with the schematic netlists, since stages one to three are not
-drawn yet. Each row is the worst value over tt, slow_cold and fast_hot and the supplies and
-thresholds that the row names. The trim rows take 20 mismatch samples at each corner.
+Every figure below comes from one `make check` run on a clean clone of commit dda29b3
+(`signoff run signoff/lipcom.toml` and `signoff run signoff/lipcom_core.toml`). Stages one to
+three are the extracted layout (capacitance only) in every figure; the bias, the DAC, the output
+gate and the kit cells are schematics with estimated wire loads. signoff calls such a figure "met
+on the schematic" because part of the circuit is still schematic. Each row is the worst value over
+tt, slow_cold and fast_hot and the supplies and thresholds that the row names. The trim rows take
+20 mismatch samples at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| delay at 30 mV overdrive, 1.0 V common mode, into 200 fF | at most 25 ns | 13.44 ns | slow_cold, 1.08 V | met |
-| hysteresis, vth 0.75 and 1.0 V, 1.08 to 1.32 V | 4 to 9 mV | 4.16 mV (greatest 8.48 mV) | slow_cold, 1.32 V, vth 1.0 V | met |
+| delay at 30 mV overdrive, 1.0 V common mode, into 200 fF | at most 25 ns | 19.36 ns | slow_cold, 1.08 V | met |
+| hysteresis, vth 0.75 and 1.0 V, 1.08 to 1.32 V | 4 to 9 mV | 4.74 mV (greatest 7.99 mV) | slow_cold, 1.32 V, vth 1.0 V | met |
 | trigger errors at 30 mV overdrive over the threshold range | 0 | 0 | every corner | met |
-| offset after trim | at most 1.0 mV | 0.93 mV | fast_hot, sample 17 | met |
-| trim range | at least 20 mV | 20.2 mV | fast_hot, sample 20 | met |
-| power with full-scale trim | at most 140 uW | 53.4 uW | tt | met |
-| smallest trim step | at least 0.65 mV | 0.654 mV | fast_hot, vth 1.0 V | met |
-| largest trim step | at most 1.0 mV | 1.077 mV | slow_cold, vth 0.75 V | missed |
+| offset after trim | at most 1.0 mV | 0.64 mV | slow_cold, sample 13 | met |
+| trim range | at least 20 mV | 22.0 mV | fast_hot, sample 8 | met |
+| power with full-scale trim | at most 140 uW | 67.8 uW | tt | met |
+| smallest trim step | at least 0.65 mV | 0.716 mV | fast_hot, vth 1.0 V | met |
+| largest trim step | at most 1.0 mV | 0.917 mV | slow_cold, vth 0.75 V | met |
 | chatter, toggles with +-3 mV noise inside the band | 0 | 0 | every corner | met |
-| start-up settling, 1 and 100 us ramps | at most 20 us | 0.99 us | slow_cold, 1 us ramp | met |
+| start-up settling, 1 and 100 us ramps and from zero current | at most 20 us | 4.96 us | slow_cold, 100 us ramp | met |
 | whole circuit with the search in the loop | 0 errors | 0 | every corner | met |
-| late trim decisions (project row) | 0 | 0 | every corner and sample | met |
 | model trip points against the extracted core | within 0.5 mV | | | not built |
-| offset sigma before trim (stretch) | at most 3 mV | 3.15 mV | tt | missed |
+| offset sigma before trim (stretch) | at most 3 mV | 1.73 mV | tt | met |
 | input-referred noise from .noise (stretch) | at most 0.3 mV | 0.209 mV | fast_hot | met |
+| core delay, signoff/lipcom_core.toml | at most 25 ns | 19.3 ns | slow_cold | open, see below |
+
+Rows of the project's own, from the same run:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| late trim decisions | 0 | 0 | every corner and sample |
+| headroom, smallest Vds - Vdsat of the pairs and tail mirrors | at least 30 mV | 33.5 mV | fast_hot, vth 1.0 V |
+| hysteresis of every mismatch sample | 4 to 9 mV | 4.54 to 8.74 mV | slow_cold and fast_hot |
+| loop gain of the constant-gm core | at most 0.75 | 0.513 | fast_hot |
+| whole circuit with three mismatch samples at tt | 0 errors | 0 | levels -0.5, -3.5 and -0.5 found |
+| 3 sigma of the signed residual after trim (stretch) | at most 1.0 mV | 0.87 mV | slow_cold |
+
+The same run gives LVS matched and zero DRC errors for the drawn core (15,498 um2), and our own
+measurement of LU.b (farthest N+ 19.0 um from a substrate tie) and of the wide-metal spacing (no
+wide line in the core) finds no violation. The three planted faults are caught: the stage-3
+switched load wired as diodes fails the hysteresis row, the start-up device left open fails the
+startup row (at slow_cold, the only corner where the core does not start on leakage), and a
+dummy's gate on a signal net fails LVS.
+
+The core-delay row of signoff/lipcom_core.toml stays open on a limit of the tool. signoff fails a
+row of a drawn (kind analog) configuration while its bench holds undrawn cells, and a bench of the
+core alone would need ideal sources in place of the bias, the DAC and the output gate. The delay
+row above simulates the same extracted core inside the whole circuit, and stands in.
+
+The signed residual after trim splits into the trim-mode offset that the search leaves (within
+half a step, at most 0.43 mV) and the difference between the trim-mode and normal-mode offsets,
+which has a sigma of 0.17 to 0.19 mV over the samples of each corner. The trim bench prints both
+for every sample (`trim_mode_mv`, `mode_difference_mv`).
 
 The noise figure is an estimate from .noise (ngspice has no periodic noise analysis and its
 devices are silent in transient). It is the output noise at the stage-2 output from 1 kHz to
 10 GHz over the low-frequency gain to that node, with the 2 kOhm source resistor kept silent.
-The same bench prints the noise that a trim decision sees (`trim_noise_mv`, 0.15 to 0.20 mV).
+The same bench prints the noise that a trim decision sees (`trim_noise_mv`, 0.15 to 0.19 mV).
 The rppd model was checked to make thermal noise in .noise (19.5 nV/rtHz for 23 kOhm, as 4kTR
 gives).
 Everything that is not met yet stands in `signoff/pending` with its figure and reason, and
-`doc/failures.md` keeps the design failures met on the way.
+`doc/failures.md` keeps the design failures met on the way. The crossings of the ranges are in
+doc/crossings.md.
 
 ## Layout
 
