@@ -143,7 +143,8 @@ come from a reading of the first cut and of its clean-clone sign-off run, block 
      - Untrimmed offset sigma 3.15 mV (stretch 3 mV) with 53 uW of 140 uW spent.
      - minor
      - A larger stage-3 pair (6/0.4 um in place of 2/0.8 um) and larger loads; the stage-1 pair
-       keeps 8 um2 a device. 2.53 to 2.57 mV on 20 samples a corner (schematic run).
+       keeps 8 um2 a device. 2.53 to 2.57 mV on the schematic and 1.73 mV at tt with the core
+       extracted, 20 samples a corner.
      - stretch row ``offset_sigma``
    * - 18
      - SPICE comments mixed ``$`` and ``;``. netgen reads neither as a comment: it takes the words
