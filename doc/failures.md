@@ -60,10 +60,11 @@ window of 0.65 to 1.0 mV (1.54), so re-centring the unit current cannot meet bot
 | 2 | 2/22 of iref, 91 nA | 0.654 mV | 1.077 mV, missed | 20.2 mV |
 
 | 3 | 2/17 of iref, 118 nA, pair 12/1.5 um in moderate inversion | 0.726 mV | 0.944 mV | |
-| 4 | 2/17 of iref, pair 8/1 um in moderate inversion, R_b 108 um | 0.716 mV | 0.917 mV | 20.6 mV |
+| 4 | 2/17 of iref, pair 8/1 um in moderate inversion, R_b 108 um | 0.716 mV | 0.917 mV | 22.0 mV |
 
-Each attempt is a `signoff sim` run of the step and trim benches at every corner on the
-schematic. Attempts 1 and 2 kept the weak-inversion pair. Attempt 3 moved the pair to moderate
+Attempts 1 to 3 are `signoff sim` runs of the step and trim benches at every corner on the
+schematic; the figures of attempt 4 come from the clean-clone `make check` run of dda29b3, with
+the core extracted. Attempts 1 and 2 kept the weak-inversion pair. Attempt 3 moved the pair to moderate
 inversion (case 12 of the design review) and met the window, but left stage 1 only 25 mV of
 Vds - Vdsat at fast_hot (see below). Attempt 4 is the design now: the top step is within 1.03 of
 the centre step at every corner, and the row is met.
@@ -73,15 +74,16 @@ With in at 1.03 V, vdd 1.08 V and 3 uA of trim current on one side, the input-si
 only 75 to 92 mV above the source at fast_hot, and A1 falls to 1.96 there. Cause: the load drop
 grows with the constant-gm tail at 85 C while the pair's Vgs is only about 0.2 V at ff. The
 trigger and trim-range rows still passed at fast_hot, but the margin was small. Fix: the
-moderate-inversion pair with its higher Vgs; the headroom row now shows at least 34 mV of
-Vds - Vdsat on every pair and tail device at fast_hot.
+moderate-inversion pair with its higher Vgs; the headroom row now shows at least 33.5 mV of
+Vds - Vdsat on every pair and tail device at fast_hot (clean-clone run of dda29b3, core
+extracted).
 
 ## Hysteresis under mismatch at slow_cold
 The trim bench, which also measures the hysteresis of the trimmed word, finds 3.54 mV on one of
 20 mismatch samples at slow_cold (limit 4 mV). The hysteresis row itself runs without mismatch
 and finds 4.16 mV at its worst, so the window is too narrow at the cold end. Cause: A1 below its
 target, which moved stage 3 to k = 2 and left the cold corner close to the limit. Fix: the
-re-sized core below; the hysteresis_seeds row gives 4.57 mV at the lowest sample at slow_cold.
+re-sized core below; the hysteresis_seeds row gives 4.54 mV at the lowest sample at slow_cold.
 
 ## Ramp stopped at the iref node
 One mismatch sample at tt stopped the trim bench's ramp with a timestep too small at the iref
@@ -168,8 +170,8 @@ stays on the rising side at 3.1 (12.6 um switched devices).
 With 2/1 um devices in the constant-gm core, a threshold mismatch of about 3 mV between xm1 and
 xm2 moved every stage current by about 5 %. The gain to stage 2 then spread with a sigma of 0.54,
 and the lowest sample hysteresis at slow_cold fell to 4.18 mV. Fix: 6/3 um devices at the same
-current per square, which brought that sigma to 0.26 and the lowest sample to 4.57 mV after the
-last adjustment of k and R_b.
+current per square, which brought that sigma to 0.26 and the lowest sample to 4.57 mV on the
+schematic after the last adjustment of k and R_b (4.54 mV with the core extracted).
 
 ## A raw offset taken from a transient operating point
 One mismatch sample at fast_hot gave a trim range of 20.57 mV, while its found word of +3.5
