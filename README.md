@@ -32,7 +32,8 @@ and is a majority vote over the last 127 of them.
 ## Results
 
 Every figure below comes from one `make check` run on a clean clone of commit dda29b3
-(`signoff run signoff/lipcom.toml` and `signoff run signoff/lipcom_core.toml`). Stages one to
+(`signoff run signoff/lipcom.toml` and `signoff run signoff/lipcom_core.toml`); a second run on
+59e7567, after changes to the documents only, gave the same figures. Stages one to
 three are the extracted layout (capacitance only) in every figure; the bias, the DAC, the output
 gate and the kit cells are schematics with estimated wire loads. signoff calls such a figure "met
 on the schematic" because part of the circuit is still schematic. Each row is the worst value over
