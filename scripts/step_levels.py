@@ -1,6 +1,8 @@
 """Trim step bench: the input that balances the stage-1 outputs at each of the 64 levels."""
 
+import os
 import sys
+from pathlib import Path
 
 import measure
 from fixture import Bench
@@ -36,6 +38,13 @@ def main():
     # each level up acts as a rise of in, so the balancing input falls by one step
     steps = [1e3 * (before - after) for before, after in zip(balance, balance[1:])]
     widest = max(range(len(steps)), key=steps.__getitem__)
+
+    # balance of each level for the datasheet's plot
+    with open(Path(os.environ["SIGNOFF_DIR"]) / "levels.txt", "w") as table:
+        table.write("level balance_mv_from_vth\n")
+        for (sgn, mag), point in zip(levels(), balance):
+            level = (mag + 0.5) * (1 if sgn else -1)
+            table.write(f"{level:+.1f} {1e3 * (point - bench.vth):.4f}\n")
     print(f"centre_mv = {steps[31]:.4f}")
     print(f"widest_step = {widest}")
     print(f"min_mv = {min(steps):.4f}")
