@@ -58,7 +58,9 @@ come from a reading of the first cut and of its clean-clone sign-off run, block 
      - serious
      - A fall of trim_en aborts at once, without a clock: the trial bit is dropped, half turns on,
        decided bits are held. ``done`` shows completion.
-     - pending: logic bench (``logic_bench``); the abort was simulated in Icarus outside CI
+     - row ``logic_bench``: the logic bench drops trim_en at four clocks of each of the six
+       decisions and checks the word at once and for 300 clocks after; planted fault
+       ``abort_keeps_trial``
    * - 7
      - The decision wait was sized for 10 MHz, but the clock may run at 40 MHz, which leaves about
        0.6 mV of decision resolution.
@@ -86,7 +88,9 @@ come from a reading of the first cut and of its clean-clone sign-off run, block 
      - Each decision is a majority vote over the last 127 clocks of its 256-clock wait. The noise
        seen by a decision is computed from .noise in trim mode (``noise.trim_noise_mv``). The vote
        divides it by about 11 for the budget (127 nearly independent samples at 40 MHz).
-     - ``noise.trim_noise_mv`` at every corner; the vote itself is pending with the logic bench
+     - ``noise.trim_noise_mv`` at every corner; row ``logic_bench``, whose noise cases put the
+       offset a tenth of a step from ten trial levels at 0.2 and 3.0 mV rms and whose vote cases
+       drive bursts of 63 and 64 readings
    * - 11
      - A step bench that divides by a fixed A1 prints nearly equal steps, while at the real trip
        point the pair carries the trim imbalance and its gm falls. At level 31 the true step is
