@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CROSSINGS := ss_hot_high:1.32 ff_cold_high:1.32 ss_passives_low:1.08 ff_passives_high:1.08
 
-.PHONY: all rtl test check layout rules crossings
+.PHONY: all rtl test check layout rules crossings flow
 all: rtl layout
 	signoff sim signoff/lipcom.toml whole --corner tt
 
@@ -35,6 +35,10 @@ rules: layout
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Trim search through the stock OpenROAD flow, from scratch into build/flow
+flow:
+	NUM_CORES=$(JOBS) sh flow/run.sh
 
 # Every configuration is run even after one fails; the pending list is printed last.
 check:
