@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CROSSINGS := ss_hot_high:1.32 ff_cold_high:1.32 ss_passives_low:1.08 ff_passives_high:1.08
 
-.PHONY: all rtl test check layout rules crossings
+.PHONY: all rtl test check layout rules crossings model
 all: rtl layout
 	signoff sim signoff/lipcom.toml whole --corner tt
 
@@ -19,6 +19,14 @@ rtl: $(BUILD)/lipcom_trim.vvp
 $(BUILD)/lipcom_trim.vvp: rtl/lipcom_trim.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+# Model parameters of the typical corner where the model looks by default, and the model
+# compiled beside the search
+model: layout
+	signoff sim signoff/lipcom.toml model --corner tt -j $(JOBS) --out $(BUILD)/sim_model
+	mkdir -p $(BUILD)/model
+	cp $(BUILD)/sim_model/spec/model/tt/lipcom_model.txt $(BUILD)/model/lipcom_model.txt
+	$(IVERILOG) -g2012 -Wall -o $(BUILD)/model/lipcom_model.vvp rtl/lipcom_model.sv rtl/lipcom_trim.sv
 
 # Core layout from the kit's device generators. Magic leaves out EXTBlock, so a
 # second step adds it.

@@ -1,9 +1,9 @@
 `timescale 1ns/1ps
 
 // Real-number model of the LIPCOM analog top, for the search's testbench and for long records.
-// The comparator trips down at vth + offset + shift - hysteresis/2 and up at the same centre plus
-// hysteresis/2, where shift is the input step table of the 64 trim levels, so a trial word with half
-// off lands between its two neighbouring levels. The output follows the decision after a delay that
+// The comparator trips down at vth + offset + shift - hysteresis and up at the same centre plus
+// hysteresis, which is half the distance between the trip points. Shift is the input step table of
+// the 64 trim levels, so a trial word with half off lands between its two neighbouring levels. The output follows the decision after a delay that
 // falls with the overdrive reached, and a seeded Gaussian noise is added to the input.
 // Every figure comes from a parameter file written by the model bench from transistor runs.
 module lipcom_model #(
@@ -128,15 +128,16 @@ module lipcom_model #(
     endfunction
 
     // Trim shift in mV for a DAC of (mag + half/2) units on the side that sgn selects.
-    // Table index i holds level i - 31.5. A whole number of units lies midway between two levels.
+    // Table index i holds level i - 31.5, so a whole number of units lies midway between two
+    // levels. The DAC off is the table's zero, not the mid-point of levels -1/2 and +1/2.
     function automatic real trim_shift(input logic sign, input logic [4:0] magnitude, input logic half_on);
         real units;
         real index;
         int  below;
         units = (sign ? 1.0 : -1.0) * (real'(magnitude) + (half_on ? 0.5 : 0.0));
+        if (units == 0.0)
+            return 0.0;
         index = units + 31.5;
-        if (index <= 0.0)
-            return shift_table[0];
         if (index >= LEVELS - 1)
             return shift_table[LEVELS - 1];
         below = int'($floor(index));
@@ -148,7 +149,7 @@ module lipcom_model #(
     int  noise_seed = SEED;
     initial begin
         wait (loaded);
-        if (noise_mv > 0.0)
+        if (noise_mv > 0.0 && !$test$plusargs("model_noise_off"))
             forever begin
                 #(noise_interval_ns);
                 noise_v = 1e-3 * noise_mv * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
@@ -173,7 +174,7 @@ module lipcom_model #(
             centre = vth + 1e-3 * (lookup(vth, VTH, OFFSET, vth_points)
                                    + trim_shift(sgn, mag, half)
                                    + (trim_en ? trim_mode_mv : 0.0));
-            width  = trim_en ? 0.0 : 0.5e-3 * lookup(vth, VTH, HYSTERESIS, vth_points);
+            width  = trim_en ? 0.0 : 1e-3 * lookup(vth, VTH, HYSTERESIS, vth_points);
 
             next = decided;
             if (!decided && seen < centre - width)
