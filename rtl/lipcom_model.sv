@@ -3,8 +3,9 @@
 // Real-number model of the LIPCOM analog top, for the search's testbench and for long records.
 // The comparator trips down at vth + offset + shift - hysteresis and up at the same centre plus
 // hysteresis, which is half the distance between the trip points. Shift is the input step table of
-// the 64 trim levels, so a trial word with half off lands between its two neighbouring levels. The output follows the decision after a delay that
-// falls with the overdrive reached, and a seeded Gaussian noise is added to the input.
+// the 64 trim levels, so a trial word with half off lands between its two neighbouring levels. The
+// output follows the decision after a delay that falls with the overdrive reached, and a seeded
+// Gaussian noise is added to the input (+model_noise_off leaves it out, for static trip points).
 // Every figure comes from a parameter file written by the model bench from transistor runs.
 module lipcom_model #(
     parameter string PARAMETERS = "build/model/lipcom_model.txt",

@@ -24,6 +24,10 @@ CHECK_THRESHOLDS = (0.78, 0.97)
 CHECK_WORDS = ((0, 27), (0, 9), (1, 4), (1, 16), (1, 31))
 
 SWEEP_STEP = 0.05e-3
+RAMP_RATE = 200  # V/s
+RAMP_SPAN = 0.5e-3
+COARSE_RATE = 2e3  # V/s
+FAST_SEGMENT = 0.5e-6
 WINDOW_MARGIN = 2.5e-3
 FIRST_HYSTERESIS = 9e-3
 OVERDRIVES = (1e-3, 3e-3, 10e-3, 30e-3)
@@ -50,7 +54,8 @@ class Transistors(trim_search.ProbedBench):
         """Up and down trip points from DC sweeps up and then down across centre +- hysteresis.
 
         Each sweep starts outside the band, where the latch has one state, and keeps it from point
-        to point. A point solved as a transient may have settled the wrong way, so it fails the bench.
+        to point. Where ngspice solved a point as a transient the latch may have settled the wrong
+        way, so both trip points are then taken from ramps instead.
         """
         self.word(**word)
         low, high = centre - hysteresis - WINDOW_MARGIN, centre + hysteresis + WINDOW_MARGIN
@@ -58,9 +63,31 @@ class Transistors(trim_search.ProbedBench):
         fallbacks = self.spice.fallbacks
         down_in, down_out = self.sweep(high, low, SWEEP_STEP)
         fallbacks += self.spice.fallbacks
-        if fallbacks:
-            raise measure.MeasurementError(f"{fallbacks} sweep points solved as transients at {word}")
-        return measure.trip_points(up_in + down_in[1:], up_out + down_out[1:], self.vdd / 2)
+        up, down = measure.trip_points(up_in + down_in[1:], up_out + down_out[1:], self.vdd / 2)
+        if not fallbacks:
+            return up, down
+        print(f"trip_points: {fallbacks} sweep points solved as transients at {word}, taken from ramps", file=sys.stderr)
+        return self.ramp_trip_points(low, high)
+
+    def ramp_trip_points(self, low, high):
+        """Trip points from a ramp at COARSE_RATE, refined by one that is slow only about each of them.
+
+        A trig delay of 40 ns moves a trip point by 0.08 mV at COARSE_RATE and by 0.008 mV at RAMP_RATE.
+        """
+        up, down = measure.trip_points(*self.ramp(low, high, COARSE_RATE), self.vdd / 2)
+        points = [(0, low), (FAST_SEGMENT, low)]
+        for level, rate in ((up - RAMP_SPAN, None), (up + RAMP_SPAN, RAMP_RATE), (high, None), (high, None),
+                            (down + RAMP_SPAN, None), (down - RAMP_SPAN, RAMP_RATE), (low, None)):
+            span = FAST_SEGMENT if rate is None else abs(level - points[-1][1]) / rate
+            points.append((points[-1][0] + span, level))
+        self.input_steps(points)
+        self.transient(points[-1][0], step=2e-9, largest=10e-9)
+        vin, trig = self.spice.vector("in"), self.spice.vector("trig")
+        self.input_steps([(0, self.vth), (1, self.vth)])
+        ramp_up, ramp_down = measure.trip_points(vin, trig, self.vdd / 2)
+        if abs(ramp_up - up) > RAMP_SPAN or abs(ramp_down - down) > RAMP_SPAN:
+            raise measure.MeasurementError(f"the ramp trips {ramp_up:.6f} and {ramp_down:.6f} V lie outside its slow parts")
+        return ramp_up, ramp_down
 
     def transient(self, stop, step=0.5e-9, largest=1e-9):
         self.spice.command(f"tran {step:.6g} {stop:.6g} 0 {largest:.6g}")
@@ -189,7 +216,9 @@ def interpolate(x, xs, ys):
 
 
 def word_shift(shift, sgn, mag):
-    """The shift of a word with half off, midway between its two neighbouring levels."""
+    """The shift of a word with half off, midway between its two neighbouring levels, or none with the DAC off."""
+    if mag == 0:
+        return 0.0
     index = (mag if sgn else -mag) + 31.5
     return (shift[int(index - 0.5)] + shift[int(index + 0.5)]) / 2
 
