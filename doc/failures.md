@@ -193,3 +193,49 @@ the trimmed-word ramp of the trim bench with a timestep too small at the iref no
 bench source there had 100 fF of output capacitance. Fix: 1 pF, which a pad and a real bench
 source present anyway. The same ten samples at tt then ran through (`signoff sim
 signoff/lipcom.toml trim --corner tt --samples 10`).
+
+## Model trip points at half the hysteresis
+The first model put its trip points at the centre plus and minus half the hysteresis, while the
+parameter file and the specification take hysteresis as half the distance between the two trip
+points. The first model-bench run at tt gave 6.0 mV between the model's trip points against
+12.05 mV on the extracted core, and every point of the first S-curve scan triggered 400 times in
+400. Fix: the model trips at the centre plus and minus the hysteresis.
+
+## S-curve pulses drifted across the noise updates
+The S-curve testbench laid its pulses on a grid of 7.1207 ns, the model's noise interval, but the
+model waits whole picoseconds (7.121 ns), so the pulses slid across the noise updates. The counts
+went non-monotonic (227, 198, 331, 296) and the fit gave 0.193 mV of noise against 0.204 mV given.
+Fix: each pulse waits for the model's own noise update. The fit then gave 0.202 mV.
+
+## Transient operating point in a model-bench sweep
+At fast_hot, vth 1.0 V and the DAC off, one point of the up sweep was solved as a transient and
+gave an up trip at 0.99395 V where ramps give 1.00895 V. A slow ramp centred on that guess then
+missed the trip. Fix: after any fallback both trip points come from a 2 mV/us ramp, refined by a
+0.2 mV/us ramp across 0.5 mV on each side, and a trip outside the slow part fails the bench.
+
+## .noise spectrum under another plot name
+After other analyses in the same ngspice session, the .noise spectrum of the model bench landed in
+plot noise(N-1), not noise1, so the first read found no vector. Fix: the bench reads the name of
+the current plot.
+
+## Logic bench ran the wrong scenario
+A `case` statement on a `string` does not work in Icarus 13: vvp printed "%cmp/u operand width
+mismatch", exited 0, and the `vote` run silently ran the `search` scenario. Fix: an if/else chain,
+and the runner fails any run that writes to stderr.
+
+## Logic stress noise too small to matter
+At 1.5 mV rms the stress cases never caught a search that decides on a single reading: all ten
+noise cases stayed within one step. At 3.0 mV rms two of ten fail that way, while the 127-reading
+vote still passes, so the stress cases run at 3.0 mV.
+
+## Flow: global density rules on a block
+The first flow run left 15 markers of the kit's KLayout deck, all of them global density and
+fill-coverage rules. With metal fill on, the two TopMetal markers cleared and 13 remained
+(Activ, GatPoly and Metal1 to Metal5 density, and the 800 um fill-coverage tiles). These rules
+hold for a whole chip after its fill, and a 125 um block with no Activ or GatPoly fill cannot meet
+them alone (Activ 15 %, GatPoly 10 %, Metal1 15 %). The flow bench prints them as
+`density_rule_markers` and leaves them out of `violations`.
+
+## Flow: slack hook called a missing command
+The first hook that writes the slack of each corner called `sta::worst_slack_corner`, which this
+OpenROAD does not have. Fix: `sta::worst_slack -max|-min -corner NAME`.
