@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CROSSINGS := ss_hot_high:1.32 ff_cold_high:1.32 ss_passives_low:1.08 ff_passives_high:1.08
 
-.PHONY: all rtl test check layout rules crossings flow model
+.PHONY: all rtl test check layout rules crossings flow model datasheet
 all: rtl layout
 	signoff sim signoff/lipcom.toml whole --corner tt
 
@@ -54,6 +54,12 @@ check:
 	$(MAKE) rtl layout rules test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Datasheet plots from the last sign-off run of signoff/lipcom.toml (matplotlib) and the core picture
+RUN ?= $(BUILD)/signoff/lipcom
+datasheet: layout
+	$(PYTHON) scripts/datasheet.py $(RUN) doc
+	$(KLAYOUT_PYTHON) layout/render.py $(BUILD)/layout/lipcom_core.gds doc/lipcom_core_layout.png
 
 # Each block's shortest bench at the crossings of the ranges, outside CI; results in build/crossings/
 crossings: rtl layout
