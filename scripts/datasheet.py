@@ -142,6 +142,10 @@ def model_parameters(run, corner):
 def delay(run, target):
     figure, axis = axes("Delay from in crossing the trip point to trig, extracted core (model bench)", "overdrive (mV)", "delay (ns)")
     for corner in CORNERS:
+        # sign-off runs the model bench at tt; a run that also has the extreme corners shows them
+        if corner != "tt" and not (run / "spec" / "model" / corner).is_dir():
+            print(f"datasheet: no model run at {corner}, delay plot without it")
+            continue
         table = model_parameters(run, corner)
         axis.plot(table["overdrive_mv"], table["delay_down_ns"], "o-", color=COLOURS[corner], label=f"{corner}, trig rising")
         axis.plot(table["overdrive_mv"], table["delay_up_ns"], "s--", color=COLOURS[corner], label=f"{corner}, trig falling")

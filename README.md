@@ -31,14 +31,15 @@ and is a majority vote over the last 127 of them.
 
 ## Results
 
-Every figure below comes from one `make check` run on a clean clone of commit dda29b3
-(`signoff run signoff/lipcom.toml` and `signoff run signoff/lipcom_core.toml`); a second run on
-59e7567, after changes to the documents only, gave the same figures. Stages one to
+Every figure below comes from one `make check` run on a clean clone of commit 286219f
+(`signoff run signoff/lipcom.toml` and `signoff run signoff/lipcom_core.toml`), which ended
+SIGNOFF PASS for signoff/lipcom.toml and SIGNOFF OPEN for signoff/lipcom_core.toml. Stages one to
 three are the extracted layout (capacitance only) in every figure; the bias, the DAC, the output
 gate and the kit cells are schematics with estimated wire loads. signoff calls such a figure "met
 on the schematic" because part of the circuit is still schematic. Each row is the worst value over
 tt, slow_cold and fast_hot and the supplies and thresholds that the row names. The trim rows take
-20 mismatch samples at each corner.
+20 mismatch samples at each corner. doc/datasheet.md gives the same run as min, typical and max,
+with its curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -48,12 +49,17 @@ tt, slow_cold and fast_hot and the supplies and thresholds that the row names. T
 | offset after trim | at most 1.0 mV | 0.64 mV | slow_cold, sample 13 | met |
 | trim range | at least 20 mV | 22.0 mV | fast_hot, sample 8 | met |
 | power with full-scale trim | at most 140 uW | 67.8 uW | tt | met |
+| model trip points against the extracted core (model against transistors) | within 0.5 mV | 0.399 mV | tt | met |
 | smallest trim step | at least 0.65 mV | 0.716 mV | fast_hot, vth 1.0 V | met |
 | largest trim step | at most 1.0 mV | 0.917 mV | slow_cold, vth 0.75 V | met |
 | chatter, toggles with +-3 mV noise inside the band | 0 | 0 | every corner | met |
 | start-up settling, 1 and 100 us ramps and from zero current | at most 20 us | 4.96 us | slow_cold, 100 us ramp | met |
 | whole circuit with the search in the loop | 0 errors | 0 | every corner | met |
-| model trip points against the extracted core | within 0.5 mV | | | not built |
+| logic bench of the search, failed checks (RTL) | 0 | 0 of 3375 | 160 runs | met |
+| outputs unknown after reset (RTL) | 0 | 0 | | met |
+| routing and DRC violations of the search in the OpenROAD flow | 0 | 0 | | met |
+| setup slack at 40 MHz, slow and fast, 5 % derate | at least 0 | 13.50 ns | slow | met |
+| hold slack, slow and fast, 5 % derate | at least 0 | 0.093 ns | fast | met |
 | offset sigma before trim (stretch) | at most 3 mV | 1.73 mV | tt | met |
 | input-referred noise from .noise (stretch) | at most 0.3 mV | 0.209 mV | fast_hot | met |
 | core delay, signoff/lipcom_core.toml | at most 25 ns | 19.3 ns | slow_cold | open, see below |
@@ -67,14 +73,40 @@ Rows of the project's own, from the same run:
 | hysteresis of every mismatch sample | 4 to 9 mV | 4.54 to 8.74 mV | slow_cold and fast_hot |
 | loop gain of the constant-gm core | at most 0.75 | 0.513 | fast_hot |
 | whole circuit with three mismatch samples at tt | 0 errors | 0 | levels -0.5, -3.5 and -0.5 found |
-| 3 sigma of the signed residual after trim (stretch) | at most 1.0 mV | 0.87 mV | slow_cold |
+| photomultiplier pulses, 10 to 250 mV deep, vth 20 mV below the baseline | 0 errors | 0 | every corner; 40 mV deep is the shallowest clean pulse |
+| signed residual after trim, mean plus and minus 3 sigma (stretch) | within 1.0 mV | -0.93 to 0.87 mV | slow_cold |
 
 The same run gives LVS matched and zero DRC errors for the drawn core (15,498 um2), and our own
 measurement of LU.b (farthest N+ 19.0 um from a substrate tie) and of the wide-metal spacing (no
-wide line in the core) finds no violation. The three planted faults are caught: the stage-3
-switched load wired as diodes fails the hysteresis row, the start-up device left open fails the
-startup row (at slow_cold, the only corner where the core does not start on leakage), and a
-dummy's gate on a signal net fails LVS.
+wide line in the core) finds no violation. The five planted faults are caught:
+
+| Fault | Kind | Caught by |
+|---|---|---|
+| stage-3 switched load wired as diodes (schematic and layout) | circuit | row hysteresis |
+| start-up device left open | circuit | row startup, at slow_cold, the only corner where the core does not start on leakage |
+| one unit instance missing from the 16-unit DAC bit | circuit, moves the model's step table | row trim_step_min |
+| a dummy's gate on a signal net | layout | LVS |
+| the trial bit kept in the registered word on an abort | logic | row logic_bench |
+
+The model bench fits the model's parameter file from the extracted core at tt (DAC-off trip
+points at five thresholds, the 64 levels, the trim-mode offset, delay at four overdrives, the
+output stretch and the noise from .noise) and compares the model with the transistors at
+thresholds of 0.78 and 0.97 V and five words with half off, none of them used for the fit. Its
+S-curve scan with the model's noise on returns 0.202 mV of noise and 0.003 mV of offset, where the
+model was given 0.204 mV and 0 mV. The same run also ran the bench at slow_cold (0.699 mV, over
+the 0.5 mV that the specification asks at tt) and fast_hot (0.349 mV) as a printed row; it was
+then dropped to keep CI inside 30 minutes. The model has no change of the trim step with the
+threshold and none of the hysteresis with the trim level, and those leave the largest differences.
+
+The search (rtl/lipcom_trim.sv) goes through the stock OpenROAD flow at 40 MHz in 242 standard
+cells (3,662 um2 of cells, 32 flip-flops) on a die of 15,728 um2 with a core of 7,804 um2. The
+violation count holds the detailed router's markers, nets that fail the antenna check, and the
+markers of the kit's KLayout deck. It leaves out the deck's 13 global density and fill-coverage
+markers (Activ, GatPoly, Metal1 to Metal5 and the 800 um tiles), which the flow bench prints as
+`density_rule_markers`: those rules hold for a whole chip after its fill, and a block of 125 um
+with no Activ or GatPoly fill cannot meet them alone. The kit's own DRC runner keeps them apart in
+the same way (`--no_density`). The flow's own `make lvs` fails as installed and is not run; the
+search has no LVS of its own.
 
 The core-delay row of signoff/lipcom_core.toml stays open on a limit of the tool. signoff fails a
 row of a drawn (kind analog) configuration while its bench holds undrawn cells, and a bench of the
@@ -112,9 +144,12 @@ gate stay schematic, with estimated wire loads.
 | Command | What it does |
 |---|---|
 | `make` | compiles the search for d_cosim and runs the whole circuit at the typical corner: power-up, reset, the trim search, then pulses on the input; prints the trim word found and the error count |
-| `make check` | builds everything from source (the search and the core layout), measures LU.b and the wide-metal spacing on the core, runs the measurement tests, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make check` | builds everything from source (the search and the core layout), measures LU.b and the wide-metal spacing on the core, runs the measurement tests, runs `signoff run` on every configuration in `signoff/` (which also runs the model, logic and flow benches), then prints `signoff/pending` |
 
-`make layout` and `make rules` run the layout steps alone, and `make crossings` runs each block's
+`make layout` and `make rules` run the layout steps alone. `make model` runs the model bench at tt
+and leaves the parameter file at build/model/lipcom_model.txt, where rtl/lipcom_model.sv looks for
+it by default. `make flow` runs the OpenROAD flow alone, `make datasheet` draws the datasheet's
+plots from the last sign-off run (it needs matplotlib), and `make crossings` runs each block's
 shortest bench at the four crossing corners outside CI (doc/crossings.md).
 
 CI (`.ci/run`) installs what it uses and calls `make check`.
@@ -144,17 +179,20 @@ rst_n, trim_en and cmp.
 | spice/lipcom_dac.sp | 1, 2, 4, 8 and 16 repeated units and the half cell, steered by sgn |
 | spice/lipcom_nor.sp | output NOR with the trim_en stretch |
 | rtl/lipcom_trim.sv | trim search |
+| rtl/lipcom_model.sv | real-number model of the analog top, read from a parameter file |
+| flow/ | the search's OpenROAD settings, constraints and run script |
 | layout/lipcom_core.tcl | Magic script that draws the core from the kit's device generators (`make layout`) |
 | layout/add_extblock.py, layout/render.py | EXTBlock over the rppd bodies, which Magic leaves out; the picture below |
-| benches/ | plain ngspice decks, one per row |
-| scripts/ | the step, trim and headroom benches (ngspice as a shared library), their measurements, and our own measurement of two layout rules |
+| benches/ | plain ngspice decks, one per row, and the Icarus testbenches of the logic and model benches |
+| scripts/ | the step, trim, headroom, model, logic and flow benches, their measurements (trip points, error-function fit, flow reports), our own measurement of two layout rules, and the datasheet plots |
 | crossings/lipcom.toml | the four crossing corners of `make crossings` |
-| doc/ | design review, design failures, crossings record, core layout picture |
+| doc/ | datasheet and its plots, design review, design failures, crossings record, core layout picture |
 
 ## Tools
 
 The project needs ngspice 45 with libngspice and the XSPICE code models, Icarus Verilog (with
-ngspice's ivlng shim for d_cosim), Python 3 with pytest, the IHP SG13G2 PDK under `$PDK_ROOT`,
+ngspice's ivlng shim for d_cosim), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys (read_slang)
+and KLayout, Python 3 with pytest (matplotlib for `make datasheet` only), the IHP SG13G2 PDK under `$PDK_ROOT`,
 and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
