@@ -17,7 +17,7 @@ FIT_THRESHOLDS = (0.75, 0.8125, 0.875, 0.9375, 1.0)
 SHIFT_THRESHOLD = 0.875
 DELAY_THRESHOLD = 1.0
 
-# Check set, held out of the fit
+# Check set, not used by the fit
 # Two thresholds between fitted ones, each with five words that have half off. A word with half
 # off lies midway between two measured levels, so the model interpolates both threshold and word.
 CHECK_THRESHOLDS = (0.78, 0.97)
