@@ -33,7 +33,9 @@ and is a majority vote over the last 127 of them.
 
 Every figure below comes from one `make check` run on a clean clone of commit 286219f
 (`signoff run signoff/lipcom.toml` and `signoff run signoff/lipcom_core.toml`), which ended
-SIGNOFF PASS for signoff/lipcom.toml and SIGNOFF OPEN for signoff/lipcom_core.toml. Stages one to
+SIGNOFF PASS for signoff/lipcom.toml and SIGNOFF OPEN for signoff/lipcom_core.toml. A second
+run on 145671c, after the model bench was limited to tt and the documents were written, gave the
+same figures and took 26 minutes on 8 cores. Stages one to
 three are the extracted layout (capacitance only) in every figure; the bias, the DAC, the output
 gate and the kit cells are schematics with estimated wire loads. signoff calls such a figure "met
 on the schematic" because part of the circuit is still schematic. Each row is the worst value over
