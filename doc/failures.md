@@ -239,3 +239,10 @@ them alone (Activ 15 %, GatPoly 10 %, Metal1 15 %). The flow bench prints them a
 ## Flow: slack hook called a missing command
 The first hook that writes the slack of each corner called `sta::worst_slack_corner`, which this
 OpenROAD does not have. Fix: `sta::worst_slack -max|-min -corner NAME`.
+
+## Sign-off run over 30 minutes
+The first clean-clone run with the model bench (286219f) took 33.7 minutes on 8 cores. The model
+bench also ran at slow_cold and fast_hot for a printed row, and those two runs of about 7 minutes
+each started last and made the tail of the spec stage. Fix: the model bench runs at tt only, where
+the specification compares the model. The next clean-clone run (145671c) took 26 minutes with the
+same figures.
