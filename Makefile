@@ -28,18 +28,22 @@ model: layout
 	cp $(BUILD)/sim_model/spec/model/tt/lipcom_model.txt $(BUILD)/model/lipcom_model.txt
 	$(IVERILOG) -g2012 -Wall -o $(BUILD)/model/lipcom_model.vvp rtl/lipcom_model.sv rtl/lipcom_trim.sv
 
-# Core layout from the kit's device generators. Magic leaves out EXTBlock, so a
-# second step adds it.
+# Leaf layouts from the kit's device generators, one Magic script a leaf. Magic leaves
+# out EXTBlock, so a second step adds it.
+LEAVES := $(patsubst layout/%.tcl,%,$(filter layout/lipcom_%.tcl,$(wildcard layout/*.tcl)))
+
 layout:
 	mkdir -p $(BUILD)/layout
-	rm -f $(BUILD)/layout/lipcom_core.gds
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lipcom_core.tcl </dev/null >$(BUILD)/layout/magic.log 2>&1
-	test -s $(BUILD)/layout/lipcom_core.gds || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
-	$(KLAYOUT_PYTHON) layout/add_extblock.py $(BUILD)/layout/lipcom_core.gds
+	for leaf in $(LEAVES); do \
+	  rm -f $(BUILD)/layout/$$leaf.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$leaf.tcl </dev/null >$(BUILD)/layout/$$leaf.log 2>&1; \
+	  test -s $(BUILD)/layout/$$leaf.gds || { tail -20 $(BUILD)/layout/$$leaf.log; exit 1; }; \
+	  $(KLAYOUT_PYTHON) layout/add_extblock.py $(BUILD)/layout/$$leaf.gds || exit 1; \
+	done
 
-# Own measurement of LU.b and the wide-metal spacing on the drawn core
+# Own measurement of LU.b and the wide-metal spacing on every drawn leaf
 rules: layout
-	$(KLAYOUT_PYTHON) scripts/layout_rules.py $(BUILD)/layout/lipcom_core.gds
+	for leaf in $(LEAVES); do $(KLAYOUT_PYTHON) scripts/layout_rules.py $(BUILD)/layout/$$leaf.gds || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests
