@@ -27,7 +27,6 @@ SWEEP_STEP = 0.05e-3
 RAMP_RATE = 200  # V/s
 RAMP_SPAN = 0.5e-3
 COARSE_RATE = 2e3  # V/s
-FAST_SEGMENT = 0.5e-6
 WINDOW_MARGIN = 2.5e-3
 FIRST_HYSTERESIS = 9e-3
 OVERDRIVES = (1e-3, 3e-3, 10e-3, 30e-3)
@@ -75,26 +74,7 @@ class Transistors(trim_search.ProbedBench):
         A trig delay of 40 ns moves a trip point by 0.08 mV at COARSE_RATE and by 0.008 mV at RAMP_RATE.
         """
         up, down = measure.trip_points(*self.ramp(low, high, COARSE_RATE), self.vdd / 2)
-        points = [(0, low), (FAST_SEGMENT, low)]
-        for level, rate in ((up - RAMP_SPAN, None), (up + RAMP_SPAN, RAMP_RATE), (high, None), (high, None),
-                            (down + RAMP_SPAN, None), (down - RAMP_SPAN, RAMP_RATE), (low, None)):
-            span = FAST_SEGMENT if rate is None else abs(level - points[-1][1]) / rate
-            points.append((points[-1][0] + span, level))
-        self.input_steps(points)
-        self.transient(points[-1][0], step=2e-9, largest=10e-9)
-        vin, trig = self.spice.vector("in"), self.spice.vector("trig")
-        self.input_steps([(0, self.vth), (1, self.vth)])
-        ramp_up, ramp_down = measure.trip_points(vin, trig, self.vdd / 2)
-        if abs(ramp_up - up) > RAMP_SPAN or abs(ramp_down - down) > RAMP_SPAN:
-            raise measure.MeasurementError(f"the ramp trips {ramp_up:.6f} and {ramp_down:.6f} V lie outside its slow parts")
-        return ramp_up, ramp_down
-
-    def transient(self, stop, step=0.5e-9, largest=1e-9):
-        self.spice.command(f"tran {step:.6g} {stop:.6g} 0 {largest:.6g}")
-        return self.spice.vector("time")
-
-    def input_steps(self, points):
-        self.spice.command("alter @vin[pwl] = [ " + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + " ]")
+        return self.windowed_ramp(low, high, up, down, RAMP_SPAN, RAMP_RATE)
 
 
 def window(time, values, start, stop):
