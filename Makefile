@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CROSSINGS := ss_hot_high:1.32 ff_cold_high:1.32 ss_passives_low:1.08 ff_passives_high:1.08
 
-.PHONY: all rtl test check layout rules crossings flow model datasheet
+.PHONY: all rtl test check layout rules crossings flow model datasheet sigma
 all: rtl layout
 	signoff sim signoff/lipcom.toml whole --corner tt
 
@@ -72,3 +72,12 @@ crossings: rtl layout
 	  signoff sim crossings/lipcom.toml delay hysteresis startup step --corner $${crossing%:*} \
 	    --at vdd=$${crossing#*:} -j $(JOBS) --out $(BUILD)/crossings/$${crossing%:*} | tee $(BUILD)/crossings/$${crossing%:*}.txt; \
 	done
+
+# Untrimmed offset at tt over mismatch samples, extracted and schematic, outside CI
+SIGMA_SAMPLES ?= 100
+sigma: rtl layout
+	signoff sim records/lipcom.toml offset --corner tt --samples $(SIGMA_SAMPLES) -j $(JOBS) --out $(BUILD)/sigma/extracted
+	signoff sim records/lipcom.toml offset --corner tt --samples $(SIGMA_SAMPLES) -j $(JOBS) --schematic --out $(BUILD)/sigma/schematic
+	$(PYTHON) scripts/sigma.py $(SIGMA_SAMPLES) extracted=$(BUILD)/sigma/extracted schematic=$(BUILD)/sigma/schematic \
+	  >$(BUILD)/sigma/sigma.txt
+	cat $(BUILD)/sigma/sigma.txt
