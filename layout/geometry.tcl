@@ -48,6 +48,11 @@ proc mos {type w l nf side} {
     # One via at the exit end of each source and drain. A Metal2 strap along the
     # whole finger would couple the drains to the sources.
     set anchor [lindex {-1 +1} $top]
+
+    # Under 0.5 um the generator's source and drain vias come too close to the
+    # gate contact and leave too little Metal1, so their vias go outside the device.
+    set narrow [expr {$w < 0.5}]
+    if {$narrow} {set anchor 0}
     set parameters [dict merge [sg13g2::sg13_lv_${type}_defaults] \
         [list w $w l $l nf $nf topc $top botc [expr {!$top}] conn_gates [expr {$nf > 1}] \
             viagate [expr {$lifted ? 0 : 100}] viasrc $anchor viadrn $anchor guard 0 doports 0]]
@@ -58,6 +63,8 @@ proc mos {type w l nf side} {
     set column_height [expr {$w - 0.15}]
     if {!$lifted && $top && $l < 0.42 && $w >= 0.58} {set column_height [expr {$w - 0.36}]}
     set via_y [expr {-0.095 * $sign - ($column_height / 2.0 - 0.2) * $sign}]
+    set edge [expr {(-0.095 - $w / 2.0) * $sign}]
+    if {$narrow} {set via_y [expr {$edge - 0.35 * $sign}]}
 
     # Contact columns sit one gate length plus 0.38 apart. With a contact on one end
     # only, the generator moves the device 0.095 off the cell centre.
@@ -69,6 +76,12 @@ proc mos {type w l nf side} {
         set gate_y [expr {$gate_y + 0.45 * $sign}]
         via via1 $gate_x $gate_y
         rect m2 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.15}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.15}]
+    }
+    for {set column 0} {$narrow && $column <= $nf} {incr column} {
+        set x [expr {($column - $nf / 2.0) * $pitch}]
+        rect m1 [expr {$x - 0.15}] [expr {$via_y - 0.15 * $sign}] [expr {$x + 0.15}] [expr {$edge + 0.23 * $sign}]
+        via via1 $x $via_y
+        rect m2 [expr {$x - 0.1}] [expr {$via_y - 0.15}] [expr {$x + 0.1}] [expr {$via_y + 0.15}]
     }
     select top cell
     set ::bbox($name) [box values]
