@@ -19,9 +19,6 @@ xdump vdd enb drain vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 * sign
 xpos trim_p sgn steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xneg trim_n sgnb steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-xcw1 drain vss cparasitic c=1f
-xcw2 steer vss cparasitic c=1f
 .ends lipcom_dac_unit
 
 * half unit, one leg
@@ -32,8 +29,6 @@ xen drain en steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 xdump vdd enb drain vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpos trim_p sgn steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xneg trim_n sgnb steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcw1 drain vss cparasitic c=1f
-xcw2 steer vss cparasitic c=1f
 .ends lipcom_dac_half
 
 .subckt lipcom_dac sgn mag0 mag1 mag2 mag3 mag4 half trim_p trim_n vbu vbuc vdd vss
@@ -90,13 +85,4 @@ xu4_13 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
 xu4_14 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
 xu4_15 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
 xu4_16 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-
-* wire loads
-xcw1 sgnb vss cparasitic c=2f
-xcw2 mag0b vss cparasitic c=2f
-xcw3 mag1b vss cparasitic c=2f
-xcw4 mag2b vss cparasitic c=2f
-xcw5 mag3b vss cparasitic c=2f
-xcw6 mag4b vss cparasitic c=2f
-xcw7 halfb vss cparasitic c=2f
 .ends lipcom_dac
