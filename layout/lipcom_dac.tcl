@@ -76,7 +76,8 @@ set vdd_y [expr {$trim_y - $track_pitch}]
 set strip_via_y [expr {$vdd_y - 0.45}]
 set strip_y [expr {$strip_via_y - 0.4}]
 set above_y 1.5
-set gate_nets {vbu vbuc sgn sgnb}
+# A vss track keeps the sign lines off the cascode bias
+set gate_nets {vbu vbuc vss sgn sgnb}
 set enable_tracks 6
 set enable_y [expr {$above_y + [llength $gate_nets] * $track_pitch}]
 set enable_top [expr {$enable_y + ($enable_tracks - 1) * $track_pitch}]
@@ -286,21 +287,21 @@ for {set index 0} {$index < $rows} {incr index} {
 set array_top [expr {($rows - 1) * $row_pitch + $enable_top + 0.6}]
 set array_bottom [expr {$strip_y - 0.25}]
 
-# Trim lines through every column, joined on Metal5 above the array
+# Trim lines through every column, joined on Metal5 above the array for trim_p
+# and below it for trim_n, so that the joins do not run side by side
 foreach terminal $terminals($switch) {lappend switch_x [lindex $terminal 0]}
-set join_y [expr {$array_top + 0.5}]
-foreach net {trim_p trim_n} index {4 5} {
+set top_pad [expr {($rows - 1) * $row_pitch + $trim_y}]
+foreach net {trim_p trim_n} index {4 5} join_y [list [expr {$array_top + 0.5}] [expr {$array_bottom - 0.5}]] {
     set x [expr {[lindex $unit_places $index] + [lindex $switch_x 1] + [dict get $trim_offset $net]}]
     for {set column 0} {$column < $columns} {incr column} {
         set line [expr {$column * $slot_pitch + $x}]
-        segment m4 $line $trim_y $line $join_y
+        segment m4 $line [expr {min($join_y, $trim_y)}] $line [expr {max($join_y, $top_pad)}]
         via via4 $line $join_y
     }
     segment m5 $x $join_y [expr {($columns - 1) * $slot_pitch + $x}] $join_y
     set label_x [expr {$x + $slot_pitch / 2.0}]
     box values [um $label_x] [um $join_y] [um $label_x] [um $join_y]
     label $net c m5
-    set join_y [expr {$join_y + 1.0}]
 }
 
 # Inverters left of the spines, with their tracks below the array
