@@ -12,7 +12,6 @@ set switch_l 0.13
 # Pitches, um
 set wire 0.2
 set device_gap 0.6
-set resistor_gap 0.36
 set mixed_gap 1.0
 set track_pitch 0.6
 set channel_margin 0.8
@@ -20,8 +19,10 @@ set spine_pitch 0.8
 set spine_margin 1.5
 
 # Slot map, top row first. A digit is a unit of that magnitude bit, h the half
-# cell and - a dummy slot. Every bit is point-symmetric about the centre slot,
-# which holds bit 0, and each row ends in a dummy sink on both sides.
+# cell and - a dummy slot. Row r, column c pairs with row 10 - r, column 2 - c
+# through the centre slot, which holds bit 0, so every bit has its centroid
+# there. The half cell pairs with a dummy and sits one slot off the centre.
+# Each row ends in a dummy sink on both sides.
 set slot_map {
     {4 3 4}
     {3 4 2}
