@@ -73,11 +73,16 @@ crossings: rtl layout
 	    --at vdd=$${crossing#*:} -j $(JOBS) --out $(BUILD)/crossings/$${crossing%:*} | tee $(BUILD)/crossings/$${crossing%:*}.txt; \
 	done
 
-# Untrimmed offset at tt over mismatch samples, extracted and schematic, outside CI
+# Untrimmed offset at tt over mismatch samples, extracted and schematic, outside CI.
+# SIGMA_SEED names another draw of samples.
 SIGMA_SAMPLES ?= 100
+SIGMA_SEED ?= 1
+SIGMA_OUT := $(BUILD)/sigma/seed$(SIGMA_SEED)
 sigma: rtl layout
-	signoff sim records/lipcom.toml offset --corner tt --samples $(SIGMA_SAMPLES) -j $(JOBS) --out $(BUILD)/sigma/extracted
-	signoff sim records/lipcom.toml offset --corner tt --samples $(SIGMA_SAMPLES) -j $(JOBS) --schematic --out $(BUILD)/sigma/schematic
-	$(PYTHON) scripts/sigma.py $(SIGMA_SAMPLES) extracted=$(BUILD)/sigma/extracted schematic=$(BUILD)/sigma/schematic \
-	  >$(BUILD)/sigma/sigma.txt
-	cat $(BUILD)/sigma/sigma.txt
+	for view in extracted schematic; do \
+	  signoff sim records/lipcom.toml offset --corner tt --samples $(SIGMA_SAMPLES) --seed $(SIGMA_SEED) -j $(JOBS) \
+	    $$( [ $$view = schematic ] && echo --schematic ) --out $(SIGMA_OUT)/$$view || exit 1; \
+	done
+	$(PYTHON) scripts/sigma.py $(SIGMA_SAMPLES) extracted=$(SIGMA_OUT)/extracted schematic=$(SIGMA_OUT)/schematic \
+	  >$(SIGMA_OUT)/sigma.txt
+	cat $(SIGMA_OUT)/sigma.txt
