@@ -16,7 +16,8 @@ Z_975 = 1.959964
 
 
 def read_offsets(folder, samples):
-    """raw_offset_mv of samples 1 to samples of the offset bench at one corner, in sample order."""
+    """raw_offset_mv of every sample run of the offset bench at one corner, in sample order; there
+    must be exactly samples of them, whatever the draw numbers them."""
     runs = {}
     for log in Path(folder, "spec", "offset").glob("*_sample_*/command.log"):
         number = int(log.parent.name.rsplit("_", 1)[1])
@@ -30,10 +31,9 @@ def read_offsets(folder, samples):
             raise MeasurementError(f"{log}: raw_offset_mv {values[0]!r} is not a number") from None
         if not math.isfinite(runs[number]):
             raise MeasurementError(f"{log}: raw_offset_mv is {values[0]}")
-    missing = sorted(set(range(1, samples + 1)) - set(runs))
-    if missing:
-        raise MeasurementError(f"{folder}: no result for samples {missing[:5]}{' ...' if len(missing) > 5 else ''}")
-    return [runs[number] for number in range(1, samples + 1)]
+    if len(runs) != samples:
+        raise MeasurementError(f"{folder}: {len(runs)} sample runs, not {samples}")
+    return [runs[number] for number in sorted(runs)]
 
 
 def chi_square_quantile(p, freedom):

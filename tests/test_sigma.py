@@ -10,8 +10,8 @@ import sigma  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 
 
-def write_runs(folder, values, name="raw_offset_mv"):
-    for number, value in enumerate(values, 1):
+def write_runs(folder, values, name="raw_offset_mv", first=1):
+    for number, value in enumerate(values, first):
         run = folder / "spec" / "offset" / f"tt_sample_{number}"
         run.mkdir(parents=True)
         (run / "command.log").write_text(f"{name} = {value}\n")
@@ -36,9 +36,14 @@ def test_reads_samples_in_order(tmp_path):
     assert sigma.read_offsets(tmp_path, 3) == [1.5, -2.0, 0.25]
 
 
+def test_another_draw_keeps_its_sample_order(tmp_path):
+    write_runs(tmp_path, [0.5, -1.0, 3.0], first=10001)
+    assert sigma.read_offsets(tmp_path, 3) == [0.5, -1.0, 3.0]
+
+
 def test_a_missing_sample_fails(tmp_path):
     write_runs(tmp_path, [1.0, 2.0])
-    with pytest.raises(MeasurementError, match="samples \\[3\\]"):
+    with pytest.raises(MeasurementError, match="2 sample runs, not 3"):
         sigma.read_offsets(tmp_path, 3)
 
 
