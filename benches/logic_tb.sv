@@ -3,15 +3,12 @@
 // Trim search around the real-number model, one scenario a run
 module logic_tb;
 
-    localparam real CLOCK_NS        = 25.0;
     localparam int  DECISIONS       = 6;
     localparam int  DECISION_CLOCKS = 256;
     localparam int  SEARCH_CLOCKS   = DECISIONS * DECISION_CLOCKS;
     // A rise of trim_en passes two synchroniser stages and the start register before the clocks
-    // of the first decision begin. A fall passes the same two stages, so a decision may still end
-    // after a fall in its last LATE_CLOCKS clocks.
+    // of the first decision begin.
     localparam int  START_CLOCKS    = 3;
-    localparam int  LATE_CLOCKS     = 3;
     localparam real FULL_SCALE      = 31.5;
     localparam real VTH_V           = 0.98;
     localparam real INPUT_V         = 0.92;
@@ -25,6 +22,7 @@ module logic_tb;
     real   noise_mv;
     real   step_mv;
     real   stretch_ns;
+    real   clock_ns;
 
     // Clock and inputs
     logic clk = 1'b0;
@@ -36,7 +34,7 @@ module logic_tb;
 
     always begin
         wait (clock_on);
-        #(CLOCK_NS / 2.0);
+        #(clock_ns / 2.0);
         if (clock_on)
             clk = !clk;
     end
@@ -158,6 +156,12 @@ module logic_tb;
             check(trim_en === 1'b0 && $realtime > last_fall + stretch_ns - 0.01,
                   $sformatf("trig %b in trim mode or within the stretch", trig));
 
+    // Once trig is valid again after a fall, the word must stay as it is until trim_en rises.
+    always @(sgn or mag or half or done)
+        if (watch_trig && trim_en === 1'b0 && $realtime > last_fall + stretch_ns - 0.01)
+            check(1'b0, $sformatf("word moved to %s half %b done %b while trig was valid",
+                                  word_text(shown()), half, done));
+
     task automatic check_trig_after_fall();
         #(stretch_ns + 50.0);
         check(trig === 1'b1, $sformatf("trig %b after the stretch with in below vth", trig));
@@ -258,34 +262,51 @@ module logic_tb;
         check_held(100, "held after the fall after done");
     endtask
 
-    // Abort during decision d at its clock c
-    // A fall within the last clocks of a decision reaches the search after that decision has ended,
-    // so the held word may then carry its result as well.
-    task automatic abort_search(input int d, input int c);
+    // Abort after the fall, checked at once, after the stretch and for HOLD_CLOCKS clocks
+    task automatic check_abort(input int d, input string where);
         logic [5:0] decided;
-        logic [5:0] completed;
         logic [5:0] held;
-        bit         late;
-        string      where;
-        where = $sformatf("fall at clock %0d of decision %0d", c, d);
         decided = decided_word[d];
-        completed = decided_word[d + 1];
-        late   = c >= DECISION_CLOCKS - LATE_CLOCKS;
-
-        raise_trim_en();
-        wait_clock(START_CLOCKS + d * DECISION_CLOCKS + c);
-        drop_trim_en();
         check(shown() === decided && half === 1'b1 && done === 1'b0,
               $sformatf("%s: shows %s half %b done %b at once, expected %s half 1 done 0",
                         where, word_text(shown()), half, done, word_text(decided)));
 
         check_trig_after_fall();
         held = shown();
-        check(held === decided || (late && held === completed),
+        check(held === decided,
               $sformatf("%s: holds %s, expected %s", where, word_text(held), word_text(decided)));
-        check(half === 1'b1 && done === (late && d == DECISIONS - 1 && held === completed),
+        check(half === 1'b1 && done === 1'b0,
               $sformatf("%s: half %b done %b after the abort", where, half, done));
         check_held(HOLD_CLOCKS, {where, ", held word"});
+    endtask
+
+    // Abort during decision d at its clock c
+    task automatic abort_search(input int d, input int c);
+        raise_trim_en();
+        wait_clock(START_CLOCKS + d * DECISION_CLOCKS + c);
+        drop_trim_en();
+        check_abort(d, $sformatf("fall at clock %0d of decision %0d", c, d));
+    endtask
+
+    // Abort just before the edge that ends decision d
+    // The fall comes 1 ns after the edge that lies a clocks before the deciding edge, or 2 ns
+    // before the deciding edge when a is 0. Through the synchroniser alone each of these would
+    // let the decision land after the fall.
+    task automatic late_abort(input int d, input int a);
+        int deciding;
+        deciding = START_CLOCKS + (d + 1) * DECISION_CLOCKS;
+        raise_trim_en();
+        if (a > 0) begin
+            while (since_rise() < deciding - a)
+                @(posedge clk);
+            #1;
+        end else begin
+            while (since_rise() < deciding - 1)
+                @(posedge clk);
+            #(clock_ns - 2.0);
+        end
+        drop_trim_en();
+        check_abort(d, $sformatf("fall %0d clocks before the end of decision %0d at %0.1f ns a clock", a, d, clock_ns));
     endtask
 
     // Clock stopped during a search
@@ -475,7 +496,8 @@ module logic_tb;
     initial begin
         if (!$value$plusargs("scenario=%s", scenario) || !$value$plusargs("case=%s", case_name)
             || !$value$plusargs("offset_mv=%f", offset_mv) || !$value$plusargs("noise_mv=%f", noise_mv)
-            || !$value$plusargs("step_mv=%f", step_mv) || !$value$plusargs("stretch_ns=%f", stretch_ns)) begin
+            || !$value$plusargs("step_mv=%f", step_mv) || !$value$plusargs("stretch_ns=%f", stretch_ns)
+            || !$value$plusargs("clock_ns=%f", clock_ns)) begin
             $display("logic_tb: a plusarg is missing");
             $fatal(1);
         end
@@ -506,6 +528,11 @@ module logic_tb;
                 full_search(1'b0);
                 stopped_clock_search();
                 reset_during_search();
+            end else if (scenario == "late_abort") begin
+                for (int d = 0; d < DECISIONS; d++)
+                    for (int a = 2; a >= 0; a--)
+                        late_abort(d, a);
+                full_search(1'b0);
             end else if (scenario == "vote") begin
                 cmp_forced = 1'b1;
                 vote_search(BURSTS, 6'b010101);

@@ -4,7 +4,8 @@
 // A rising trim_en starts six decisions of 256 clocks, each a majority vote over the last 127
 // clocks: first the sign with the DAC off, then magnitude bits 4 down to 0, each kept while the
 // comparator keeps its sign. After the sixth decision half and done rise and the word is held.
-// A fall of trim_en before then drops the bit under trial and raises half without waiting for a clock.
+// A fall of trim_en before then drops the bit under trial and raises half without waiting for a
+// clock, and no decision commits after it.
 module lipcom_trim (
     input  logic       clk,
     input  logic       rst_n,
@@ -86,8 +87,18 @@ module lipcom_trim (
             if (clocks >= 8'(SETTLE_CLOCKS))
                 votes <= votes_total;
 
-            if (clocks == 8'd255) begin
+            if (clocks == 8'd255)
                 votes <= '0;
+
+            // Decision
+            // The raw trim_en gates the commit. Through the synchroniser a fall in the last two
+            // clocks of a decision would let it land after the fall, up to 2 us later at 1 MHz,
+            // when the output gate no longer masks trig. A fall inside the setup and hold window
+            // of the deciding edge may land part of the decision and not the rest, but only at
+            // that edge, within the mask. Nothing moves the word after it, and a new search
+            // starts from reset values. A low pulse too short for the synchroniser repeats the
+            // decision.
+            if (clocks == 8'd255 && trim_en) begin
                 if (decision == 3'd0) begin
                     sgn_word <= majority;
                     mag_word <= 5'b10000;

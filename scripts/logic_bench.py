@@ -11,6 +11,9 @@ SOURCES = ["benches/logic_tb.sv", "rtl/lipcom_trim.sv", "rtl/lipcom_model.sv"]
 
 STEP_MV = 0.8
 STRETCH_NS = 100.0
+# the flow's clock and the slowest clock of the search
+FAST_CLOCK_NS = 25.0
+SLOW_CLOCK_NS = 1000.0
 FULL_SCALE_MV = 31.5 * STEP_MV
 # the noise that a trim decision sees on transistors, and a stress under which single readings
 # go wrong two steps from the offset
@@ -40,39 +43,44 @@ def model_parameters(offset_mv, noise_mv):
 
 
 def cases():
-    """(name, scenario, offset_mv, noise_mv) for every run."""
+    """(name, scenario, offset_mv, noise_mv, clock_ns) for every run."""
     found = []
 
     # a quarter step either side of every trial level
     for trial in range(-31, 32):
         for side, delta in (("above", 0.25), ("below", -0.25)):
-            found.append((f"offset_{trial}_{side}", "search", STEP_MV * (trial + delta), 0.0))
+            found.append((f"offset_{trial}_{side}", "search", STEP_MV * (trial + delta), 0.0, FAST_CLOCK_NS))
 
     # full scale and beyond
     for sign, name in ((1, "positive"), (-1, "negative")):
         for offset in (FULL_SCALE_MV - 0.1, FULL_SCALE_MV + 0.1, FULL_SCALE_MV + 0.35, 30.0, 40.0):
-            found.append((f"full_scale_{name}_{offset:.2f}", "search", sign * offset, 0.0))
+            found.append((f"full_scale_{name}_{offset:.2f}", "search", sign * offset, 0.0, FAST_CLOCK_NS))
 
     # noise a tenth of a step from a trial level
     for trial in (0, 1, -1, 5, -8, 16, -16, 23, 31, -31):
         for noise in (DECISION_NOISE_MV, STRESS_NOISE_MV):
-            found.append((f"noise_{noise:.1f}_{trial}", "search", STEP_MV * (trial + 0.1), noise))
+            found.append((f"noise_{noise:.1f}_{trial}", "search", STEP_MV * (trial + 0.1), noise, FAST_CLOCK_NS))
 
     # aborts, clock stop, second search and reset pulse, with words of either sign
-    found.append(("sequence_positive", "sequence", 9.3, 0.0))
-    found.append(("sequence_negative", "sequence", -17.0, 0.0))
-    found.append(("vote", "vote", 0.0, 0.0))
-    found.append(("reset", "reset", 5.1, 0.0))
+    found.append(("sequence_positive", "sequence", 9.3, 0.0, FAST_CLOCK_NS))
+    found.append(("sequence_negative", "sequence", -17.0, 0.0, FAST_CLOCK_NS))
+    found.append(("vote", "vote", 0.0, 0.0, FAST_CLOCK_NS))
+    found.append(("reset", "reset", 5.1, 0.0, FAST_CLOCK_NS))
+
+    # falls in the last two clocks of every decision, at both ends of the clock range
+    for clock_ns, clock_name in ((FAST_CLOCK_NS, "40MHz"), (SLOW_CLOCK_NS, "1MHz")):
+        found.append((f"late_abort_{clock_name}_positive", "late_abort", 9.3, 0.0, clock_ns))
+        found.append((f"late_abort_{clock_name}_negative", "late_abort", -17.0, 0.0, clock_ns))
     return found
 
 
-def run_case(image, folder, name, scenario, offset_mv, noise_mv):
+def run_case(image, folder, name, scenario, offset_mv, noise_mv, clock_ns):
     """Failures and unknown outputs of one run, or None when it did not reach its end."""
     parameters = folder / f"{name}.txt"
     parameters.write_text(model_parameters(offset_mv, noise_mv))
     command = ["vvp", "-n", str(image), f"+model_parameters={parameters}", f"+scenario={scenario}",
                f"+case={name}", f"+offset_mv={offset_mv:.4f}", f"+noise_mv={noise_mv:.4f}",
-               f"+step_mv={STEP_MV}", f"+stretch_ns={STRETCH_NS}"]
+               f"+step_mv={STEP_MV}", f"+stretch_ns={STRETCH_NS}", f"+clock_ns={clock_ns}"]
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
 
