@@ -63,14 +63,20 @@ set slots {en_b 1 hold 2 hold_b 4 vdd 5 mask 6 trig 8}
 # The psub ring runs on x = 0. The stretch resistor and its capacitor sit at the
 # bottom and on the left, away from the logic's output at the top right.
 lassign $bbox($cap) cx1 cy1 cx2 cy2
+set half_column 0
+foreach column $columns {
+    foreach cell [list [lindex $column 0] [lindex $column 2]] {
+        set half_column [expr {max($half_column, [lindex $bbox($cell) 2])}]
+    }
+}
 set cap_x [expr {$ring_margin - $cx1}]
 set well_left [expr {$cap_x + $cx2 + $well_gap + $well_overhang}]
-set column_x0 [expr {$well_left + $ring_margin + 0.715}]
+set column_x0 [expr {$well_left + $ring_margin + $half_column}]
 foreach {net slot} $slots {
     set slot_x($net) [expr {$column_x0 + ($slot - 0.5) * $column_pitch}]
 }
 set last_column [expr {$column_x0 + ([llength $columns] - 1) * $column_pitch}]
-set well_right [expr {max($last_column + 0.715, $slot_x(trig) + 0.1) + $ring_margin}]
+set well_right [expr {max($last_column + $half_column, $slot_x(trig) + 0.1) + $ring_margin}]
 set sub_right [expr {$well_right + $well_overhang + $well_gap + $ring_margin}]
 
 lassign $bbox($segment) rx1 ry1 rx2 ry2
