@@ -1,7 +1,8 @@
-"""The comparator core's gain devices and tail mirrors, found by their connections in a netlist.
+"""The devices that the headroom row holds, found by their connections in a netlist.
 
-The same rules read the schematic (stage subcircuits under lipcom_core) and the flat extracted
-core, whose devices are renumbered but whose nets keep their names.
+The same rules read the schematics (stage subcircuits under lipcom_core, unit subcircuits under
+lipcom_dac) and the flat extracted leaves, whose devices are renumbered but whose labelled nets
+keep their names.
 """
 
 import math
@@ -12,6 +13,13 @@ from measure import MeasurementError
 MOS_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
 SUPPLIES = {"vdd", "vss"}
 CORE = "lipcom_core"
+BIAS = "lipcom_bias"
+DAC = "lipcom_dac"
+
+# Ports of the bias and the DAC that the rules start from
+SINK_GATE = "vbu"
+CASCODE_GATE = "vbuc"
+LEG_OUTPUTS = ("ib1", "ib2", "ib3", "vbuc")
 
 
 @dataclass(frozen=True)
@@ -103,8 +111,13 @@ def flatten(circuits, top=CORE):
     return devices
 
 
+def active(device, control=frozenset()):
+    """Not a dummy (gate on a supply, or drain and source on one net) and not a switch."""
+    return device.gate not in control | SUPPLIES and len(device.diffusions) == 2
+
+
 def judged(devices):
-    """The devices that the headroom row holds, as (device, role) in netlist order.
+    """The core's devices that the headroom row holds, as (device, role) in netlist order.
 
     Roles: "pair" for the input devices of the resistor-loaded stages, "tail" for tail mirror
     outputs, "mirror" for the diodes that feed them. Left out are the trim_en switches and the
@@ -118,10 +131,7 @@ def judged(devices):
                   if device.polarity == "p" and device.gate == "trim_en" and "vdd" in device.diffusions}
     control |= switched_n & switched_p
 
-    def active(device):
-        return device.gate not in control | SUPPLIES and len(device.diffusions) == 2
-
-    nmos = [device for device in devices if device.polarity == "n" and active(device)]
+    nmos = [device for device in devices if device.polarity == "n" and active(device, control)]
     pmos_diffusions = {net for device in devices if device.polarity == "p" for net in device.diffusions}
 
     tails = [device for device in nmos if "vss" in device.diffusions and device.other_diffusion("vss") not in SUPPLIES]
@@ -147,6 +157,67 @@ def judged(devices):
     roles |= {id(device): "tail" for device in tails}
     roles |= {id(device): "mirror" for device in mirrors}
     return [(device, roles[id(device)]) for device in devices if id(device) in roles]
+
+
+def dac_judged(devices):
+    """The DAC's unit sinks (gate on vbu, source on vss) and the cascodes (gate on vbuc) above them.
+
+    Every unit and the half cell count, enabled or not, since a disabled unit keeps its current
+    flowing into vdd. The switches and the inverters are left out.
+    """
+    nmos = [device for device in devices if device.polarity == "n" and active(device)]
+    sinks = [device for device in nmos if device.gate == SINK_GATE and "vss" in device.diffusions]
+    drains = {device.other_diffusion("vss") for device in sinks}
+    cascodes = [device for device in nmos if device.gate == CASCODE_GATE and device.diffusions & drains]
+    if not sinks:
+        raise MeasurementError(f"no unit sink (nMOS with its gate on {SINK_GATE}) found in the DAC")
+    for net in drains:
+        # parallel fingers of one cascode lead to one net
+        above = {device.other_diffusion(net) for device in cascodes if net in device.diffusions}
+        if len(above) != 1:
+            raise MeasurementError(f"unit sink drain {net} meets {len(above)} cascodes")
+    roles = {id(device): "unit sink" for device in sinks}
+    roles |= {id(device): "unit cascode" for device in cascodes}
+    return [(device, roles[id(device)]) for device in devices if id(device) in roles]
+
+
+def bias_judged(devices):
+    """The bias's iref reference legs and the pMOS mirror legs that leave it.
+
+    Reference legs: the sinks with gate and drain on vbu, and the cascodes stacked on them. Mirror
+    legs: the pMOS chain from each bias output (stage tails, DAC cascode bias) up to vdd, with
+    parallel fingers taken together. The constant-gm core, its start-up and the diodes that feed
+    the mirrors hold their own operating point and are left to the start-up row.
+    """
+    nmos = [device for device in devices if device.polarity == "n" and active(device)]
+    pmos = [device for device in devices if device.polarity == "p" and active(device)]
+    sinks = [device for device in nmos if device.gate == SINK_GATE and device.diffusions == {SINK_GATE, "vss"}]
+    cascodes = [device for device in nmos if SINK_GATE in device.diffusions and "vss" not in device.diffusions]
+    legs = []
+    for output in LEG_OUTPUTS:
+        net, chain = output, []
+        while net != "vdd":
+            step = [device for device in pmos if net in device.diffusions and device not in chain]
+            above = {device.other_diffusion(net) for device in step}
+            if len(above) != 1 or len(chain) > 4:
+                raise MeasurementError(f"the mirror leg to {output} does not lead to vdd through one pMOS at {net}")
+            chain += step
+            net = above.pop()
+        legs += chain
+    leg_mirrors = [device for device in legs if "vdd" in device.diffusions]
+    leg_cascodes = [device for device in legs if "vdd" not in device.diffusions]
+
+    for name, group in (("reference sink", sinks), ("reference cascode", cascodes)):
+        if not group:
+            raise MeasurementError(f"no {name} found in the bias")
+    roles = {id(device): "reference sink" for device in sinks}
+    roles |= {id(device): "reference cascode" for device in cascodes}
+    roles |= {id(device): "mirror leg cascode" for device in leg_cascodes}
+    roles |= {id(device): "mirror leg" for device in leg_mirrors}
+    return [(device, roles[id(device)]) for device in devices if id(device) in roles]
+
+
+RULES = {CORE: judged, BIAS: bias_judged, DAC: dac_judged}
 
 
 def smallest_margin(readings):

@@ -13,9 +13,9 @@ def levels():
     return [(0, mag) for mag in range(31, -1, -1)] + [(1, mag) for mag in range(32)]
 
 
-def balanced_input(bench, low, high):
+def balanced_input(bench, low, high, step=0.5e-3):
     """The input at which the stage-1 outputs are equal, from a sweep of in over low to high."""
-    vin, _ = bench.sweep(low, high, 0.5e-3)
+    vin, _ = bench.sweep(low, high, step)
     difference = [p - n for p, n in zip(bench.spice.vector("xdut.trim_p"), bench.spice.vector("xdut.trim_n"))]
     return measure.crossing(vin, difference, 0.0, rising=False)
 

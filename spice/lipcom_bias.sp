@@ -55,49 +55,59 @@ xpm5 pmid5 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 xpc5 ib3 vbpc pmid5 vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * iref mirror, 17 legs
-* We take the cascode gate from iref itself: the wide diode xnb carries the reference current above the legs,
-* so no second branch is needed and vbuc follows vbu across corners. A DAC leg is one xnc and one xnm,
-* so I_unit = 2/17 of iref (118 nA). The leg count here retunes the step.
-* iref and vbuc are one node in effect; xrin only gives each port its own net.
-xrin iref vbuc vss rppd w=1u l=10u b=0
-* wide, leaves about 0.11 V across the reference cascodes
-xnb vbuc vbuc vbu vss sg13_lv_nmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-* DAC leg cascode
-xnc1 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc2 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc3 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc4 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc5 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc6 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc7 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc8 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc9 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc10 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc11 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc12 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc13 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc14 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc15 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc16 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc17 vbu vbuc refmid vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* DAC leg sink, long for matching
-xnm1 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm2 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm3 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm4 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm5 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm6 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm7 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm8 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm9 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm10 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm11 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm12 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm13 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm14 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm15 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm16 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm17 refmid vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The reference legs are stacked diodes, so both devices of a leg stay saturated at every corner. A
+* low-voltage reference leg (sink gate on the cascode drain) needs vbu above both Vdsat plus margin,
+* and the long sinks leave only about 55 mV of vgs - vdss at fast_hot. A DAC leg is one xnc and one
+* xnm, so I_unit = 2/17 of iref (118 nA). The leg count here retunes the step.
+xrin iref vbr vss rppd w=1u l=10u b=0
+* reference cascode, a diode on the sink
+xnc1 vbr vbr vbu vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc2 vbr vbr vbu vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc3 vbr vbr vbu vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc4 vbr vbr vbu vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc5 vbr vbr vbu vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc6 vbr vbr vbu vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc7 vbr vbr vbu vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc8 vbr vbr vbu vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc9 vbr vbr vbu vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc10 vbr vbr vbu vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc11 vbr vbr vbu vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc12 vbr vbr vbu vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc13 vbr vbr vbu vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc14 vbr vbr vbu vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc15 vbr vbr vbu vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc16 vbr vbr vbu vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc17 vbr vbr vbu vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* reference sink, long for matching
+xnm1 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm2 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm3 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm4 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm5 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm6 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm7 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm8 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm9 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm10 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm11 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm12 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm13 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm14 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm15 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm16 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm17 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* DAC cascode bias
+* vbuc holds the unit sinks near 0.3 V: above their Vdsat at fast_hot (0.2 V) and below the 0.35 V
+* at slow_cold where the cascode meets the drop of the DAC switches. It is the core current times
+* 5 R_b plus one cascode Vgs, so it rises with the Vdsat of the sinks from cold to hot.
+* no cascode: vbuc comes within 0.47 V of vdd at fast_hot, and a few % of current only moves vbuc
+xpm6 vbuc vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* fingers as narrow as the unit cascode, since the narrow-width shift of Vt moves 40 mV over the corners
+xnb vbuc vbuc bsrc vss sg13_lv_nmos w=7.2u l=4u ng=24 as=1.458p ad=1.368p ps=17.52u pd=16.32u
+* 5 R_b in two segments
+xrs1 bsrc bseg vss rppd w=0.5u l=135u b=0
+xrs2 bseg vss vss rppd w=0.5u l=135u b=0
 
 * wire loads
 xcw1 vbn vss cparasitic c=2f
@@ -107,5 +117,6 @@ xcw4 degen vss cparasitic c=2f
 xcw7 vbnc vss cparasitic c=2f
 xcw8 nmid vss cparasitic c=2f
 xcw5 kick vss cparasitic c=2f
-xcw6 refmid vss cparasitic c=2f
+xcw6 vbr vss cparasitic c=2f
+xcw9 bsrc vss cparasitic c=2f
 .ends lipcom_bias

@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import core_devices  # noqa: E402
+import headroom  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -74,3 +75,65 @@ def test_negative_margin_is_kept():
 def test_missing_or_unread_values_fail(readings):
     with pytest.raises(MeasurementError):
         core_devices.smallest_margin(readings)
+
+
+def block_roles(name, block):
+    text = (CASES / name).read_text()
+    devices = core_devices.flatten(core_devices.subcircuits(text), block)
+    return {device.path: role for device, role in core_devices.RULES[block](devices)}
+
+
+def test_dac_schematic_devices_and_roles():
+    assert block_roles("dac_schematic.sp", "lipcom_dac") == {
+        "xhalf.xsink1": "unit sink", "xhalf.xcasc1": "unit cascode",
+        "xu0_1.xsink1": "unit sink", "xu0_1.xcasc1": "unit cascode",
+        "xu0_1.xsink2": "unit sink", "xu0_1.xcasc2": "unit cascode",
+    }
+
+
+def test_dac_extracted_devices_and_roles():
+    # a swapped sink (x12), a cascode in two fingers (x13, x14), dummies (x21, x22)
+    assert block_roles("dac_extracted.sp", "lipcom_dac") == {
+        "x6": "unit sink", "x7": "unit cascode",
+        "x12": "unit sink", "x13": "unit cascode", "x14": "unit cascode",
+        "x15": "unit sink", "x16": "unit cascode",
+    }
+
+
+def test_bias_schematic_devices_and_roles():
+    assert block_roles("bias_schematic.sp", "lipcom_bias") == {
+        "xleg1.xpm": "mirror leg", "xleg1.xpc": "mirror leg cascode",
+        "xleg2.xpm": "mirror leg", "xleg2.xpc": "mirror leg cascode",
+        "xleg3.xpm": "mirror leg", "xleg3.xpc": "mirror leg cascode",
+        "xnc1": "reference cascode", "xnc2": "reference cascode", "xnc3": "reference cascode",
+        "xnm1": "reference sink", "xnm2": "reference sink", "xnm3": "reference sink",
+        "xpm6": "mirror leg",
+    }
+
+
+def test_bias_extracted_devices_and_roles():
+    # a swapped sink (x15), the ib2 cascode in two fingers (x6, x7), dummies (x10, x17, x18)
+    assert block_roles("bias_extracted.sp", "lipcom_bias") == {
+        "x3": "mirror leg", "x4": "mirror leg cascode",
+        "x5": "mirror leg", "x6": "mirror leg cascode", "x7": "mirror leg cascode",
+        "x8": "mirror leg", "x9": "mirror leg cascode",
+        "x11": "reference cascode", "x12": "reference cascode", "x13": "reference cascode",
+        "x14": "reference sink", "x15": "reference sink", "x16": "reference sink",
+        "x19": "mirror leg",
+    }
+
+
+@pytest.mark.parametrize("name, block", [
+    ("dac_no_cascode.sp", "lipcom_dac"), ("bias_no_leg.sp", "lipcom_bias"),
+    ("core_schematic.sp", "lipcom_dac"), ("core_garbled.sp", "lipcom_bias"), ("no_such_file.sp", "lipcom_dac"),
+])
+def test_bad_block_netlists_fail(name, block):
+    with pytest.raises((MeasurementError, OSError)):
+        block_roles(name, block)
+
+
+def test_blocks_are_found_in_the_analog_top():
+    top = (Path(__file__).resolve().parents[1] / "spice" / "lipcom.sp").read_text()
+    assert headroom.instances(top) == {"lipcom_core": "xcore", "lipcom_bias": "xbias", "lipcom_dac": "xdac"}
+    with pytest.raises(MeasurementError):
+        headroom.instances(top.replace(" lipcom_dac\n", " lipcom_dac_copy\n"))
