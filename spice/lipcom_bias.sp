@@ -109,14 +109,4 @@ xnb vbuc vbuc bsrc vss sg13_lv_nmos w=7.2u l=4u ng=24 as=1.458p ad=1.368p ps=17.
 xrs1 bsrc bseg vss rppd w=0.5u l=135u b=0
 xrs2 bseg vss vss rppd w=0.5u l=135u b=0
 
-* wire loads
-xcw1 vbn vss cparasitic c=2f
-xcw2 vbp vss cparasitic c=2f
-xcw3 vbpc vss cparasitic c=2f
-xcw4 degen vss cparasitic c=2f
-xcw7 vbnc vss cparasitic c=2f
-xcw8 nmid vss cparasitic c=2f
-xcw5 kick vss cparasitic c=2f
-xcw6 vbr vss cparasitic c=2f
-xcw9 bsrc vss cparasitic c=2f
 .ends lipcom_bias
