@@ -301,7 +301,7 @@ set right_column [expr {$x + 2.5 + $ring_margin}]
 set row_id 0
 foreach entry $placed {
     lassign $entry name well column right rowlist
-    set x0 [expr {$column eq "left" ? 0 : $right_column}]
+    set x0 [expr {$column eq "left" ? $left_width - $right : $right_column}]
     set first $row_id
     foreach row $rowlist {
         foreach where {below above} {set channel($row_id,$where) {}}
@@ -315,7 +315,7 @@ foreach entry $placed {
         }
         incr row_id
     }
-    set ring_x [expr {$column eq "left" ? $right + $ring_margin : $x0 - $ring_margin}]
+    set ring_x [expr {$column eq "left" ? $x0 + $right + $ring_margin : $x0 - $ring_margin}]
     lappend channel($first,below) [list $ring_x 0 [expr {$well eq "nwell" ? "vdd" : "vss"}] ring]
 }
 
@@ -417,7 +417,7 @@ set y(right) 0
 set row_id 0
 foreach entry $placed {
     lassign $entry name well column right rowlist
-    set x0 [expr {$column eq "left" ? 0 : $right_column}]
+    set x0 [expr {$column eq "left" ? $left_width - $right : $right_column}]
     set edge [expr {$column eq "left" ? "" : $x0 - $ring_margin - 0.8}]
     set bottom $y($column)
     set y0 [expr {$bottom + $ring_margin}]

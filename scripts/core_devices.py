@@ -220,6 +220,38 @@ def bias_judged(devices):
 RULES = {CORE: judged, BIAS: bias_judged, DAC: dac_judged}
 
 
+def constant_gm(devices):
+    """{schematic name: device} of the constant-gm core's devices that the start-up bench reads.
+
+    xm1 is the diode on vbn, xm2a to xm2d the four devices from nmid to degen, xpm1 and xpm2 the
+    pMOS mirror devices under the cascodes to vbp and vbnc, and xpc2 to xpc5 the pMOS cascodes to
+    vbnc and the three stage outputs.
+    """
+    active_devices = [device for device in devices if active(device)]
+
+    def find(polarity, gate, nets):
+        return [device for device in active_devices
+                if device.polarity == polarity and device.gate == gate and set(nets) <= device.diffusions]
+
+    found = {"xm1": find("n", "vbn", ["vbn", "vss"]),
+             "xm2": sorted(find("n", "vbn", ["nmid", "degen"]), key=lambda device: device.path)}
+    for name, drain in (("xpc1", "vbp"), ("xpc2", "vbnc"), ("xpc3", "ib1"), ("xpc4", "ib2"), ("xpc5", "ib3")):
+        found[name] = find("p", "vbpc", [drain])
+    for leg in ("1", "2"):
+        cascodes = found["xpc" + leg]
+        if len(cascodes) == 1:
+            middle = cascodes[0].other_diffusion("vbp" if leg == "1" else "vbnc")
+            found["xpm" + leg] = find("p", "vbp", ["vdd", middle])
+    if len(found.get("xm2", [])) != 4:
+        raise MeasurementError(f"the constant-gm core needs four xm2 devices, found {len(found.get('xm2', []))}")
+    names = {f"xm2{letter}": device for letter, device in zip("abcd", found.pop("xm2"))}
+    for name in ("xm1", "xpc1", "xpc2", "xpc3", "xpc4", "xpc5", "xpm1", "xpm2"):
+        if len(found.get(name, [])) != 1:
+            raise MeasurementError(f"the constant-gm core's {name} is not one device in the netlist")
+        names[name] = found[name][0]
+    return names
+
+
 def smallest_margin(readings):
     """(vds - vdss, key) of the reading with the least margin; readings are (key, vds, vdss)."""
     worst = None

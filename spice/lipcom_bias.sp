@@ -98,14 +98,16 @@ xnm16 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28
 xnm17 vbu vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * DAC cascode bias
-* vbuc holds the unit sinks near 0.3 V: above their Vdsat at fast_hot (0.2 V) and below the 0.35 V
-* at slow_cold where the cascode meets the drop of the DAC switches. It is the core current times
-* 5 R_b plus one cascode Vgs, so it rises with the Vdsat of the sinks from cold to hot.
+* vbuc puts the unit sinks' drains at 0.23 V (slow_cold) to 0.41 V (fast_hot): above their Vdsat
+* (0.15 to 0.2 V), and below the 0.35 V at slow_cold where the unit cascode meets the drop of the DAC
+* switches. It is the core current through about 5 R_b plus one cascode Vgs, so it rises from cold
+* to hot with the Vdsat of the sinks. The unit sinks then sit at a lower Vds than the diode sinks
+* at cold and a higher one at hot, which moves I_unit by -2.8 to +2.0 % against 2/17 of iref.
 * no cascode: vbuc comes within 0.47 V of vdd at fast_hot, and a few % of current only moves vbuc
 xpm6 vbuc vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* fingers as narrow as the unit cascode, since the narrow-width shift of Vt moves 40 mV over the corners
+* 24 unit cascodes in parallel, since the narrow-width shift of Vt moves 40 mV over the corners
 xnb vbuc vbuc bsrc vss sg13_lv_nmos w=7.2u l=4u ng=24 as=1.458p ad=1.368p ps=17.52u pd=16.32u
-* 5 R_b in two segments
+* about 5 R_b, in two segments
 xrs1 bsrc bseg vss rppd w=0.5u l=135u b=0
 xrs2 bseg vss vss rppd w=0.5u l=135u b=0
 

@@ -137,3 +137,28 @@ def test_blocks_are_found_in_the_analog_top():
     assert headroom.instances(top) == {"lipcom_core": "xcore", "lipcom_bias": "xbias", "lipcom_dac": "xdac"}
     with pytest.raises(MeasurementError):
         headroom.instances(top.replace(" lipcom_dac\n", " lipcom_dac_copy\n"))
+
+
+def constant_gm_paths(text):
+    devices = core_devices.flatten(core_devices.subcircuits(text), "lipcom_bias")
+    return {name: device.path for name, device in core_devices.constant_gm(devices).items()}
+
+
+def test_constant_gm_devices_in_the_schematic_keep_their_names():
+    text = (Path(__file__).resolve().parents[1] / "spice" / "lipcom_bias.sp").read_text()
+    assert constant_gm_paths(text) == {name: name for name in (
+        "xm1", "xm2a", "xm2b", "xm2c", "xm2d", "xpc1", "xpc2", "xpc3", "xpc4", "xpc5", "xpm1", "xpm2")}
+
+
+def test_constant_gm_devices_in_an_extraction():
+    assert constant_gm_paths((CASES / "bias_core_extracted.sp").read_text()) == {
+        "xm1": "x3", "xm2a": "x1", "xm2b": "x2", "xm2c": "x4", "xm2d": "x5",
+        "xpc1": "x17", "xpc2": "x19", "xpc3": "x16", "xpc4": "x20", "xpc5": "x18",
+        "xpm1": "x11", "xpm2": "x13",
+    }
+
+
+@pytest.mark.parametrize("name", ["bias_core_short.sp", "bias_extracted.sp", "core_schematic.sp"])
+def test_constant_gm_core_missing_fails(name):
+    with pytest.raises(MeasurementError):
+        constant_gm_paths((CASES / name).read_text())
