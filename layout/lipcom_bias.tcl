@@ -69,47 +69,6 @@ proc block {name well column rows} {
     lappend ::blocks [list $name $well $column $rows]
 }
 
-# Common-centroid quad of two devices, each drawn as two units of nf fingers,
-# with a dummy at each end of both rows
-proc quad {type w l nf a b dummy} {
-    set unit [expr {$w / 2.0 / $nf}]
-    set lower [mos $type $unit $l $nf up]
-    set upper [mos $type $unit $l $nf down]
-    set off [list d $dummy g $dummy s $dummy]
-    return [list \
-        [list [list $lower $off] [list $lower $a] [list $lower $b] [list $lower $off]] \
-        [list [list $upper $off] [list $upper $b] [list $upper $a] [list $upper $off]]]
-}
-
-# Mirror: the diode in the middle of the output units. Rows of at most the given
-# number of devices are taken from both ends of the line in turn, so the diode's row
-# stays in the middle, and each row has a dummy at both ends.
-proc mirror {type w l units columns diode output dummy} {
-    set cell [mos $type $w $l 1 up]
-    set off [list $cell [list d $dummy g $dummy s $dummy]]
-    set devices {}
-    for {set i 0} {$i < $units} {incr i} {
-        if {$i == $units / 2} {lappend devices [list $cell $diode]}
-        lappend devices [list $cell $output]
-    }
-    if {$units == 0} {lappend devices [list $cell $diode]}
-    set front {}
-    set back {}
-    while {[llength $devices] > $columns} {
-        lappend front [lrange $devices 0 [expr {$columns - 1}]]
-        set devices [lrange $devices $columns end]
-        if {[llength $devices] > $columns} {
-            set back [linsert $back 0 [lrange $devices end-[expr {$columns - 1}] end]]
-            set devices [lrange $devices 0 end-$columns]
-        }
-    }
-    set rows {}
-    foreach row [concat $front [list $devices] $back] {
-        lappend rows [list $off {*}$row $off]
-    }
-    return $rows
-}
-
 # One resistor in series segments linked alternately at the top and bottom, with
 # a dummy segment at both ends when asked
 proc series {w l segments from to prefix dummy} {
@@ -205,7 +164,8 @@ foreach side {-1 1} {
 set pullups [list [list $pullup {d kick g vss s pullup}] [list $pullup {d pullup g vss s vdd}]]
 block mirrors nwell left [list $mirrors $cascodes $pullups]
 
-# Placement along x, each block from its own left edge
+# Placement along x, each block from its own left edge; the left column's blocks
+# are then moved to end at the spines
 
 load lipcom_bias
 set placed {}
