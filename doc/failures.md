@@ -246,3 +246,21 @@ bench also ran at slow_cold and fast_hot for a printed row, and those two runs o
 each started last and made the tail of the spec stage. Fix: the model bench runs at tt only, where
 the specification compares the model. The next clean-clone run (145671c) took 26 minutes with the
 same figures.
+
+## Trim bench too slow for three more extracted leaves
+A trim sample took 72 s at tt and up to 2.3 minutes at the extreme corners, 83 of the 160
+CPU-minutes of a sign-off run. Cause: the full-scale mid-points swept +-55 mV at 0.25 mV, and the
+trimmed word was ramped over +-12 mV at 2 mV/us throughout. Fix: the full-scale sweeps cover
++-16 mV about the point that a step of 0.82 mV predicts (the whole span only if that misses), the
+raw sweep takes 0.2 mV steps, and the ramp runs at 2 mV/us only from 2 to 11 mV either side of
+vth. One sample now takes 46 s at tt and about 69 s at slow_cold (two samples on two cores).
+
+## Untrimmed sigma differs between the views
+Three draws of 100 samples at tt (`make sigma`, seeds 1 and 2, and the default draw) give 2.00,
+2.31 and 2.27 mV with the core extracted and 2.45, 2.71 and 2.45 mV on the schematic; pooled, 2.20
+mV (95 % interval 2.04 to 2.40) against 2.54 mV (2.35 to 2.76), so the gap is not statistics alone.
+The kit's mismatch model gives every device instance an absolute width and length error besides
+its area-scaled threshold term, and the drawn pairs and loads are split into more instances than
+the schematic's. For the stage-2 pair device, 200 instances gave 5.58 % current sigma as one
+24/0.2 um device with two fingers against 5.05 % as four 6/0.2 um devices. Resistor mismatch was
+shown not to depend on the segmentation. The rest of the gap is not traced yet.
