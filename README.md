@@ -31,6 +31,12 @@ and is a majority vote over the last 127 of them.
 
 ## Results
 
+All four leaves (core, bias, DAC and output gate) are now drawn by their own scripts in layout/,
+with DRC 0 and LVS matched (`signoff run signoff/lipcom_core.toml --only drc,lvs`). The figures
+below still come from the earlier run, when only the core was drawn; a sign-off run on the drawn
+leaves has not been recorded in this file yet. `make sigma` gives the untrimmed sigma from 100
+samples a view, and doc/failures.md records its three draws.
+
 Every figure below comes from one `make check` run on a clean clone of commit 286219f
 (`signoff run signoff/lipcom.toml` and `signoff run signoff/lipcom_core.toml`), which ended
 SIGNOFF PASS for signoff/lipcom.toml and SIGNOFF OPEN for signoff/lipcom_core.toml. A second
