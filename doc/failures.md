@@ -264,3 +264,32 @@ its area-scaled threshold term, and the drawn pairs and loads are split into mor
 the schematic's. For the stage-2 pair device, 200 instances gave 5.58 % current sigma as one
 24/0.2 um device with two fingers against 5.05 % as four 6/0.2 um devices. Resistor mismatch was
 shown not to depend on the segmentation. The rest of the gap is not traced yet.
+
+## DAC reference cascode in triode
+At fast_hot, 1.08 V, full scale, vbuc - vbu was 48 mV and the unit sink sat at Vds - Vdsat =
+-62 mV, the reference sink at -70 mV. Cause: vbuc was taken from iref through one wide diode above
+the legs. Fix: the reference legs are stacked diodes, and vbuc comes from its own leg of the core
+current through 24 unit cascodes and about 5 R_b. The reference sink now keeps 53.6 mV and its
+cascode 40.8 mV at fast_hot, 1.08 V (schematic operating points).
+
+## Trim step over mismatch at the binary carries
+Five samples with the bias as a schematic gave a smallest step of 0.609 mV at fast_hot, vth 1.0 V,
+at the carries 15.5 to 16.5 and 7.5 to 8.5. Cause: unit mismatch between the bit groups. Sinks of
+0.3/40 um gave 0.638 mV; 0.3/40 um with 16 reference legs gave 0.706 mV but a largest step of
+1.028 mV at slow_cold. The 0.3/20 um legs were kept. With the bias extracted the same seeds give
+0.689 and 0.995 mV, a different draw, so the rows step_seeds_min and step_seeds_max stand met but
+marginal; unit matching about 2.5 times better, or segmented top bits, would close them.
+
+## Abort landing after the fall of trim_en
+With a 1 MHz clock a fall of trim_en two clocks before a decision let that decision land 2 us
+later, after the output gate had released trig; the new logic-bench cases gave 109 failures.
+Cause: the commit waited only for the synchronised stop. Fix: a decision commits only while the raw
+trim_en is high.
+
+## Leaf layouts: narrow devices, rings and pads
+The 0.3 um generator devices of the DAC failed 564 Metal1 area and 1128 Metal1 spacing checks,
+because the generator puts its via beside the gate contact; `mos` now places their vias outside
+the diffusion. The output gate's first LVS shorted vdd to vss, because the kit's guard ring paints
+its substrate type over its whole box and the outer psub ring was drawn after the nwell ring; the
+outer ring is now drawn first. Small Metal1 and Metal2 pads on the output gate and DAC were grown
+to the minimum area.
