@@ -2,8 +2,8 @@
 
 # Device sizes, um. The leg is drawn by the same mos calls as the reference
 # legs of the iref mirror in lipcom_bias, so keep the two scripts equal.
-set sink_w 0.3
-set sink_l 20
+set sink_w 0.6
+set sink_l 40
 set cascode_w 0.3
 set cascode_l 4
 set switch_w 0.3

@@ -3,10 +3,10 @@
 * one unit, two legs matching the iref mirror legs
 .subckt lipcom_dac_unit en enb sgn sgnb trim_p trim_n vbu vbuc vdd vss
 * iref leg sink
-xsink1 mid1 vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsink1 mid1 vbu vss vss sg13_lv_nmos w=0.6u l=40u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * iref leg cascode
 xcasc1 drain vbuc mid1 vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsink2 mid2 vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsink2 mid2 vbu vss vss sg13_lv_nmos w=0.6u l=40u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xcasc2 drain vbuc mid2 vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * enable or dump to vdd
@@ -23,7 +23,7 @@ xneg trim_n sgnb steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 
 * half unit, one leg
 .subckt lipcom_dac_half en enb sgn sgnb trim_p trim_n vbu vbuc vdd vss
-xsink1 mid1 vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsink1 mid1 vbu vss vss sg13_lv_nmos w=0.6u l=40u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xcasc1 drain vbuc mid1 vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xen drain en steer vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdump vdd enb drain vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
