@@ -38,8 +38,14 @@ xinvs sgnb sgn vdd vss sg13g2_inv_1
 xinv0 mag0b mag0 vdd vss sg13g2_inv_1
 xinv1 mag1b mag1 vdd vss sg13g2_inv_1
 xinv2 mag2b mag2 vdd vss sg13g2_inv_1
-xinv3 mag3b mag3 vdd vss sg13g2_inv_1
+
+* segment enables: seg1 = mag3 | mag4, mag4 for segment 2, seg3 = mag3 & mag4
+xdec1 seg1b mag3 mag4 vdd vss sg13g2_nor2_1
+xinv5 seg1 seg1b vdd vss sg13g2_inv_1
 xinv4 mag4b mag4 vdd vss sg13g2_inv_1
+xdec3 seg3b mag3 mag4 vdd vss sg13g2_nand2_1
+xinv6 seg3 seg3b vdd vss sg13g2_inv_1
+
 xinvh halfb half vdd vss sg13g2_inv_1
 
 * half unit
@@ -58,31 +64,37 @@ xu2_2 mag2 mag2b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
 xu2_3 mag2 mag2b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
 xu2_4 mag2 mag2b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
 
-* bit 3, 8 units
-xu3_1 mag3 mag3b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu3_2 mag3 mag3b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu3_3 mag3 mag3b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu3_4 mag3 mag3b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu3_5 mag3 mag3b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu3_6 mag3 mag3b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu3_7 mag3 mag3b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu3_8 mag3 mag3b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+* bits 3 and 4 as three thermometer segments of 8 units
+* A carry of the top bits then swaps 8 units for 7 instead of 16 for 15, which keeps the
+* step at the carries inside the window over unit mismatch.
 
-* bit 4, 16 units
-xu4_1 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu4_2 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu4_3 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu4_4 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu4_5 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu4_6 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu4_7 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu4_8 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu4_9 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu4_10 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu4_11 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu4_12 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu4_13 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu4_14 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu4_15 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
-xu4_16 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+* segment 1
+xs1_1 seg1 seg1b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs1_2 seg1 seg1b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs1_3 seg1 seg1b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs1_4 seg1 seg1b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs1_5 seg1 seg1b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs1_6 seg1 seg1b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs1_7 seg1 seg1b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs1_8 seg1 seg1b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+
+* segment 2
+xs2_1 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs2_2 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs2_3 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs2_4 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs2_5 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs2_6 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs2_7 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs2_8 mag4 mag4b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+
+* segment 3
+xs3_1 seg3 seg3b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs3_2 seg3 seg3b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs3_3 seg3 seg3b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs3_4 seg3 seg3b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs3_5 seg3 seg3b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs3_6 seg3 seg3b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs3_7 seg3 seg3b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
+xs3_8 seg3 seg3b sgn sgnb trim_p trim_n vbu vbuc vdd vss lipcom_dac_unit
 .ends lipcom_dac
