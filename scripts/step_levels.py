@@ -25,15 +25,19 @@ def main():
     balance = []
     for sgn, mag in levels():
         bench.word(sgn=sgn, mag=mag, half=1)
+        point = None
         if balance:
-            # a short sweep about the point one step on from the last, the whole span if that misses
+            # short sweeps about the point one step on from the last, the whole span if both miss
             guess = balance[-1] - (balance[-1] - balance[-2] if len(balance) > 1 else 0.8e-3)
-            try:
-                balance.append(balanced_input(bench, guess - 2e-3, guess + 2e-3))
-                continue
-            except measure.MeasurementError:
-                pass
-        balance.append(balanced_input(bench, bench.vth - 0.045, bench.vth + 0.045))
+            for span in (0.5e-3, 2e-3):
+                try:
+                    point = balanced_input(bench, guess - span, guess + span)
+                    break
+                except measure.MeasurementError:
+                    pass
+        if point is None:
+            point = balanced_input(bench, bench.vth - 0.045, bench.vth + 0.045)
+        balance.append(point)
 
     # each level up acts as a rise of in, so the balancing input falls by one step
     steps = [1e3 * (before - after) for before, after in zip(balance, balance[1:])]
