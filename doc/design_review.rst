@@ -5,7 +5,9 @@ The plan was read by reviewers who had only the specification and the plan, and 
 below was worked through by hand before any circuit existed. The table keeps what was found, how
 the design answers it, and the test or run in this project that covers it. Cases 10 and 11 come
 from a second reading of the plan and were checked with the first-cut circuit. Cases 12 to 20
-come from a reading of the first cut and of its clean-clone sign-off run, block by block.
+come from a reading of the first cut and of its clean-clone sign-off run, block by block. Cases
+21 to 28 come from a reading of the second landing, with more mismatch draws, 100-sample offset
+runs in both views, the DAC's operating points at 1.08 V and pulses near the application limit.
 
 .. list-table::
    :header-rows: 1
@@ -168,3 +170,69 @@ come from a reading of the first cut and of its clean-clone sign-off run, block 
      - serious (to check)
      - The stage-1 tail mirror is built of 4/8 um devices (W/L 0.5, low Vdsat).
      - project row ``headroom`` at slow_cold, vth 0.75 V
+   * - 21
+     - The core-delay row of signoff/lipcom_core.toml was pending as a tool limit, but signoff only
+       keeps a row of a drawn configuration "met on the schematic" while its bench holds undrawn
+       leaves.
+     - minor
+     - The bias, the DAC and the output gate are drawn (layout/lipcom_bias.tcl, lipcom_dac.tcl,
+       lipcom_nor.tcl), and every bench simulates all four leaves extracted.
+     - signoff/lipcom_core.toml ends SIGNOFF PASS; row ``delay`` on the extracted leaves
+   * - 22
+     - The DAC's low-voltage cascode collapses at fast_hot, 1.08 V, full scale: the unit sink at
+       Vds - Vdsat = -62 mV, the reference sink at -70 mV and the reference cascode at -21 mV.
+     - serious
+     - The reference legs are stacked diodes (cascode diode on the sink diode), and vbuc comes from
+       its own leg of the core current through 24 unit cascodes and about 5 R_b, so the unit
+       sinks sit at 0.23 V (slow_cold) to 0.41 V (fast_hot). On the schematic at fast_hot, 1.08 V,
+       full scale the smallest margins were 53.6 mV (reference sink), 40.8 mV (reference cascode),
+       203 mV (unit sink) and 112 mV (unit cascode).
+     - project row ``headroom``, now over the DAC unit, the reference legs and the stage-tail
+       mirror legs at 1.08, 1.2 and 1.32 V and vth 0.75 and 1.0 V
+   * - 23
+     - With mismatch, the step at the carries of the top bits leaves the window: 0.654 mV at
+       fast_hot over six samples, and 0.645 mV in a clean-clone sign-off run.
+     - serious
+     - The unit sinks (and the reference legs) went from 0.3/20 to 0.6/40 um, which halves the
+       unit's current spread (2.1 % to 1.1 % a leg at 59 nA over 100 devices, in a scratch run
+       that is not kept). Magnitude bits 3 and 4 drive three thermometer segments of 8 units, so a
+       carry of the top bits swaps 8 units for 7 instead of 16 for 15. In a scratch run of the DAC
+       alone over 30 seeds at fast_hot, the worst step was 0.935 of the mean with segments and
+       0.899 with binary bits of the same size.
+     - project rows ``step_seeds_min`` (fast_hot, vth 1.0 V) and ``step_seeds_max`` (slow_cold,
+       vth 0.75 V), 5 samples each, every step of every sample
+   * - 24
+     - The datasheet's untrimmed sigma (1.73 mV from 20 samples) was a low draw.
+     - minor
+     - ``make sigma`` runs 100 samples in each view and prints sigma with its chi-square interval
+       and a test of the ratio. Pooled over three draws of 100, the core extracted gave 2.20 mV
+       (2.04 to 2.40) and the schematic 2.54 mV (2.35 to 2.76). Part of the difference is the kit's
+       mismatch per instance, which the schematic's single wide stage-2 devices draw once where the
+       layout draws four fingers; the rest is not traced.
+     - ``make sigma``, recorded in doc/datasheet.md and doc/failures.md
+   * - 25
+     - With a 1 MHz clock, trim_en falling within two clocks of a decision let that decision land
+       after trig was released.
+     - serious
+     - A decision commits only while the raw trim_en is high, so a fall stops the word at once.
+     - row ``logic_bench`` with falls one and two clocks before each decision at 1 and 40 MHz;
+       fault ``abort_keeps_trial``
+   * - 26
+     - Pulses that pass vth by 18 mV and recover in 20 ns never trigger, while a 50 ns recovery
+       does.
+     - minor
+     - The datasheet states the smallest clean pulse against its recovery time.
+     - project row ``pulses`` and stretch row ``pulse_depth`` at 20 and 50 ns recovery
+   * - 27
+     - The model holds 0.40 mV at tt but 0.70 mV at slow_cold, and has no change of the step with
+       vth and none of the hysteresis with the trim level.
+     - minor
+     - Not mended yet. The model bench runs at tt in CI, as the specification's row asks, and the
+       two terms are missing from rtl/lipcom_model.sv.
+     - none yet
+   * - 28
+     - CI took 27 min 48 s before three more leaves were extracted.
+     - serious
+     - The trim bench sweeps coarse to fine about the expected trip points (46 s a sample at tt,
+       from 72 s), and the step bench sweeps 1 mV about each expected balance point.
+     - clean-clone ``.ci/run``

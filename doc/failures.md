@@ -293,3 +293,21 @@ the diffusion. The output gate's first LVS shorted vdd to vss, because the kit's
 its substrate type over its whole box and the outer psub ring was drawn after the nwell ring; the
 outer ring is now drawn first. Small Metal1 and Metal2 pads on the output gate and DAC were grown
 to the minimum area.
+
+## Trim step over mismatch in the clean-clone run
+With all four leaves extracted, the clean-clone sign-off missed step_seeds_min with 0.6446 mV at
+fast_hot, sample 2, at the carries 15.5 to 16.5 and -16.5 to -15.5 (the same units on both
+signs). Cause: the unit current spread of the 0.3/20 um sinks, about 2.1 % a leg at 59 nA, which
+the 31 units of a top-bit carry add up. The kit's mismatch has a large width term, so doubling
+the length alone (0.3/40 um, the earlier attempt) gained little. Fix, in two parts: sinks and
+reference legs of 0.6/40 um (1.1 % a leg), which gave 0.6543 mV on the same sample with the DAC as
+schematic, still marginal; then bits 3 and 4 as three thermometer segments of 8 units, after which
+the five samples gave 0.679 to 0.717 mV at fast_hot and at most 0.942 mV at slow_cold (DAC as
+schematic, core and bias extracted). The worst step is now at the carry of bit 2 (3.5 to 4.5).
+
+## Step bench guessed two steps back
+The step bench's guess for the next balance point was the point before the last, not one step on,
+and only its 4 mV window hid this. Found when the window was narrowed to 1 mV: 60 of 62 narrow
+sweeps missed. Fix: the guess extrapolates from the last two points; the narrow sweep also runs 20
+uV past its span, since its limits reach ngspice rounded to 10 uV and could lose the last point.
+The bench now needs one 3-point sweep a level and took 117 s at tt against 130 s before.
