@@ -63,7 +63,7 @@ iprobe 0 xdut.xbias.vbnc pwl(0 0 {kick_release} 0 {kick_release + 10n} 1u {kick_
 
 .control
 set num_threads=1
-save v(vdd) v(hold)
+save v(vdd) v(hold) v(xdut.vbu)
 save @n.xdut.xbias.xpc3.nsg13_lv_pmos[ids] @n.xdut.xbias.xpc4.nsg13_lv_pmos[ids] @n.xdut.xbias.xpc5.nsg13_lv_pmos[ids]
 save @n.xdut.xbias.xm1.nsg13_lv_nmos[ids] @n.xdut.xbias.xm1.nsg13_lv_nmos[gm] @n.xdut.xbias.xm1.nsg13_lv_nmos[gds]
 save @n.xdut.xbias.xpc2.nsg13_lv_pmos[ids]
@@ -121,6 +121,16 @@ if settle_held_us > settle_us
   let settle_us = settle_held_us
 end
 
+* DAC reference after the ramp
+* vbu holds every DAC sink gate and only iref charges it, so it settles well after the stage bias.
+* It counts as settled within 0.4 mV of its final value, about 1 % of the unit current.
+let vbu_final = mean(v(xdut.vbu) * reference_window) / mean(reference_window)
+let vbu_outside = abs(v(xdut.vbu) - vbu_final) gt 0.4m
+let dac_settle_us = (vecmax(time * vbu_outside * ramp_window) - supply_90) * 1e6
+if dac_settle_us < 0
+  let dac_settle_us = 0
+end
+
 * loop gain at the operating point, from gm and R_b
 * Loop broken at the xm1 diode: xm2a to xm2d with R_b turn its gate voltage into current, and the
 * pMOS mirror returns that current to the diode.
@@ -151,7 +161,7 @@ let loop_gain_probe = returned_step / diode_step
 let core_ua = mean(diode * at_reference) * 1e6
 let r_b_kohm = r_b * 1e-3
 
-print settle_ramp_us settle_held_us settle_us
+print settle_ramp_us settle_held_us settle_us dac_settle_us
 print loop_gain loop_gain_probe core_ua r_b_kohm
 .endc
 .end

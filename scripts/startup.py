@@ -11,7 +11,7 @@ import measure
 from fixture import ROOT
 
 DECK = ROOT / "benches" / "startup.sp"
-FIGURES = ("settle_ramp_us", "settle_held_us", "settle_us", "loop_gain", "loop_gain_probe", "core_ua", "r_b_kohm")
+FIGURES = ("settle_ramp_us", "settle_held_us", "settle_us", "dac_settle_us", "loop_gain", "loop_gain_probe", "core_ua", "r_b_kohm")
 
 
 def deck(template, names, vdd, ramp_us):

@@ -47,6 +47,7 @@ def test_deck_without_its_parameters_fails():
 PRINTED = """settle_ramp_us = 4.960000e+00
 settle_held_us = 1.250000e+00
 settle_us = 4.960000e+00
+dac_settle_us = 1.210000e+01
 loop_gain = 5.130000e-01
 loop_gain_probe = 5.200000e-01
 core_ua = 2.070000e+00
