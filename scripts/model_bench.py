@@ -170,18 +170,7 @@ def shift_table(bench):
     """Stage-1 balance input at each of the 64 levels less the one with the DAC off, in volts."""
     bench.word()
     off = step_levels.balanced_input(bench, bench.vth - 3e-3, bench.vth + 3e-3)
-    balance = []
-    for sgn, mag in step_levels.levels():
-        bench.word(sgn=sgn, mag=mag, half=1)
-        if len(balance) > 1:
-            # a short sweep about the point one step on from the last, the whole span if that misses
-            guess = 2 * balance[-1] - balance[-2]
-            try:
-                balance.append(step_levels.balanced_input(bench, guess - 2e-3, guess + 2e-3))
-                continue
-            except measure.MeasurementError:
-                pass
-        balance.append(step_levels.balanced_input(bench, bench.vth - 0.045, bench.vth + 0.045))
+    balance = step_levels.level_balances(bench)
     return [level - off for level in balance]
 
 

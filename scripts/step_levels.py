@@ -20,8 +20,8 @@ def balanced_input(bench, low, high, step=0.5e-3):
     return measure.crossing(vin, difference, 0.0, rising=False)
 
 
-def main():
-    bench = Bench("step")
+def level_balances(bench):
+    """Balance input at each of the 64 levels, in volts."""
     balance = []
     for sgn, mag in levels():
         bench.word(sgn=sgn, mag=mag, half=1)
@@ -40,6 +40,12 @@ def main():
         if point is None:
             point = balanced_input(bench, bench.vth - 0.045, bench.vth + 0.045)
         balance.append(point)
+    return balance
+
+
+def main():
+    bench = Bench("step")
+    balance = level_balances(bench)
 
     # each level up acts as a rise of in, so the balancing input falls by one step
     steps = [1e3 * (before - after) for before, after in zip(balance, balance[1:])]
