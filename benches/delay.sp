@@ -9,7 +9,7 @@ iref vdd iref 1u
 * threshold and a step of the input from 30 mV above to 30 mV below it and back
 vthr vth_src 0 {vth}
 rth vth_src vth 2k
-vin in_src 0 pwl(0 {vth+overdrive} 2u {vth+overdrive} 2.002u {vth-overdrive} 3u {vth-overdrive} 3.002u {vth+overdrive})
+vin in_src 0 pwl(0 {vth+overdrive} 0.5u {vth+overdrive} 0.502u {vth-overdrive} 1u {vth-overdrive} 1.002u {vth+overdrive})
 rin in_src in 2k
 
 * word at level +1/2, normal mode
@@ -29,7 +29,7 @@ cload trig 0 200f
 
 
 .control
-tran 0.1n 4u 0 0.5n
+tran 0.1n 1.5u 0 0.5n
 let threshold = v(vth)[0]
 let half_supply = v(vdd)[0] / 2
 meas tran rise_s trig v(in) val=$&threshold fall=1 targ v(trig) val=$&half_supply rise=1

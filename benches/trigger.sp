@@ -10,10 +10,10 @@ iref vdd iref 1u
 * three pulses below vth, each followed by one that stops 30 mV above it
 vthr vth_src 0 {vth}
 rth vth_src vth 2k
-vin in_src 0 pwl(0 {base} 2u {base}
-+ 2.002u {below} 2.202u {below} 2.204u {base} 2.6u {base} 2.602u {above} 2.802u {above} 2.804u {base}
-+ 3.2u {base} 3.202u {below} 3.402u {below} 3.404u {base} 3.8u {base} 3.802u {above} 4.002u {above} 4.004u {base}
-+ 4.4u {base} 4.402u {below} 4.602u {below} 4.604u {base} 5.0u {base} 5.002u {above} 5.202u {above} 5.204u {base})
+vin in_src 0 pwl(0 {base} 0.5u {base}
++ 0.502u {below} 0.702u {below} 0.704u {base} 1.1u {base} 1.102u {above} 1.302u {above} 1.304u {base}
++ 1.7u {base} 1.702u {below} 1.902u {below} 1.904u {base} 2.3u {base} 2.302u {above} 2.502u {above} 2.504u {base}
++ 2.9u {base} 2.902u {below} 3.102u {below} 3.104u {base} 3.5u {base} 3.502u {above} 3.702u {above} 3.704u {base})
 rin in_src in 2k
 
 * word at level +1/2, normal mode
@@ -34,17 +34,17 @@ cload trig 0 200f
 * trig sampled at the end of each pulse and of the gap after it
 
 .control
-tran 0.2n 5.6u 0 1n
-meas tran below1 find v(trig) at=2.2u
-meas tran gap1 find v(trig) at=2.58u
-meas tran above1 find v(trig) at=2.8u
-meas tran below2 find v(trig) at=3.4u
-meas tran gap2 find v(trig) at=3.78u
-meas tran above2 find v(trig) at=4.0u
-meas tran below3 find v(trig) at=4.6u
-meas tran gap3 find v(trig) at=4.98u
-meas tran above3 find v(trig) at=5.2u
-meas tran start find v(trig) at=1.98u
+tran 0.2n 4.1u 0 1n
+meas tran below1 find v(trig) at=0.7u
+meas tran gap1 find v(trig) at=1.08u
+meas tran above1 find v(trig) at=1.3u
+meas tran below2 find v(trig) at=1.9u
+meas tran gap2 find v(trig) at=2.28u
+meas tran above2 find v(trig) at=2.5u
+meas tran below3 find v(trig) at=3.1u
+meas tran gap3 find v(trig) at=3.48u
+meas tran above3 find v(trig) at=3.7u
+meas tran start find v(trig) at=0.48u
 let half_supply = v(vdd)[0] / 2
 let missed = (below1 lt half_supply) + (below2 lt half_supply) + (below3 lt half_supply)
 let wrong = (gap1 gt half_supply) + (gap2 gt half_supply) + (gap3 gt half_supply) + (start gt half_supply)
