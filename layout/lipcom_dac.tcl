@@ -18,38 +18,62 @@ set channel_margin 0.8
 set spine_pitch 0.8
 set spine_margin 1.5
 
-# Slot map, top row first. A digit is a unit of that magnitude bit, h the half
-# cell and - a dummy slot. Row r, column c pairs with row 10 - r, column 2 - c
-# through the centre slot, which holds bit 0, so every bit has its centroid
-# there. The half cell pairs with a dummy and sits one slot off the centre.
+# Slot map, top row first. A digit is a unit of that magnitude bit, a, b and c
+# the units of segments 1, 2 and 3, h the half cell and - a dummy slot. Row r,
+# column c pairs with row 15 - r, column 1 - c through the array centre, and
+# every bit and segment is made of such pairs. Bit 0 and the half cell cannot
+# pair, so they sit on either side of the centre. The segments take their
+# pairs at distances from the centre whose squares add up to within 2 % of
+# each other, so that a bow across the array shifts them alike.
 # Each row ends in a dummy sink on both sides.
 set slot_map {
-    {4 3 4}
-    {3 4 2}
-    {4 1 4}
-    {2 4 3}
-    {4 3 4}
-    {h 0 -}
-    {4 3 4}
-    {3 4 2}
-    {4 1 4}
-    {2 4 3}
-    {4 3 4}
+    {a c}
+    {b b}
+    {c a}
+    {b a}
+    {c c}
+    {a b}
+    {2 2}
+    {0 1}
+    {1 h}
+    {2 2}
+    {b a}
+    {c c}
+    {a b}
+    {a c}
+    {b b}
+    {c a}
 }
 
 set ports {sgn mag0 mag1 mag2 mag3 mag4 half trim_p trim_n vbu vbuc vdd vss}
 
 source layout/geometry.tcl
 
-# Kit inverters for the complements. The kit cell is placed as it is, so the
-# schematic keeps sg13g2_inv_1 and LVS compares it with the kit's own netlist;
-# the cell brings its own substrate and well ties.
+# Kit cells for the complements and the segment decoder. A kit cell is placed
+# as it is, so the schematic keeps its name and LVS compares it with the kit's
+# own netlist; the cell brings its own substrate and well ties.
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
-set inverter sg13g2_inv_1
-set inverter_width 1.44
-set inverter_pins {A {0.4675 1.685} Y {0.97 0.9}}
-set complements {sgn sgnb mag0 mag0b mag1 mag1b mag2 mag2b mag3 mag3b mag4 mag4b half halfb}
+
+# Pin points from the kit's LEF, kept on the 5 nm grid. A via centred off the
+# grid is drawn 5 nm narrow and Magic then writes no cut for it.
+set kit_cells {
+    sg13g2_inv_1 {width 1.44 A {0.47 1.685} Y {0.97 0.9}}
+    sg13g2_nor2_1 {width 1.92 A {0.515 1.685} B {1.45 1.685} Y {1.02 0.9}}
+    sg13g2_nand2_1 {width 1.92 B {0.475 1.685} A {1.435 1.685} Y {0.96 2.4}}
+}
+set kit_gates {
+    sg13g2_inv_1 {A sgn Y sgnb}
+    sg13g2_inv_1 {A mag0 Y mag0b}
+    sg13g2_inv_1 {A mag1 Y mag1b}
+    sg13g2_inv_1 {A mag2 Y mag2b}
+    sg13g2_nor2_1 {A mag3 B mag4 Y seg1b}
+    sg13g2_inv_1 {A seg1b Y seg1}
+    sg13g2_inv_1 {A mag4 Y mag4b}
+    sg13g2_nand2_1 {A mag3 B mag4 Y seg3b}
+    sg13g2_inv_1 {A seg3b Y seg3}
+    sg13g2_inv_1 {A half Y halfb}
+}
 
 # Devices
 set sink [mos nmos $sink_w $sink_l 1 up]
@@ -208,7 +232,7 @@ set left_end [expr {-$device_gap - $sink_width}]
 set right_end [expr {$array_right + $device_gap + $sink_width}]
 
 # Spines left of the array, supplies and biases nearest
-set spines {vss vdd vbu vbuc sgn sgnb half halfb mag0 mag0b mag1 mag1b mag2 mag2b mag3 mag3b mag4 mag4b}
+set spines {vss vdd vbu vbuc sgn sgnb half halfb mag0 mag0b mag1 mag1b mag2 mag2b seg1 seg1b mag4 mag4b seg3 seg3b mag3}
 set i 0
 foreach net $spines {
     set spine_x($net) [expr {$left_end - $spine_margin - $i * $spine_pitch}]
@@ -221,7 +245,7 @@ proc to_spine {net y} {
     via via3 $::spine_x($net) $y
 }
 
-set enable_nets {0 {mag0 mag0b} 1 {mag1 mag1b} 2 {mag2 mag2b} 3 {mag3 mag3b} 4 {mag4 mag4b} h {half halfb}}
+set enable_nets {0 {mag0 mag0b} 1 {mag1 mag1b} 2 {mag2 mag2b} a {seg1 seg1b} b {mag4 mag4b} c {seg3 seg3b} h {half halfb}}
 for {set index 0} {$index < $rows} {incr index} {
     set line [lindex $slot_map $index]
     set row [expr {$rows - 1 - $index}]
@@ -305,30 +329,32 @@ foreach net {trim_p trim_n} index {4 5} join_y [list [expr {$array_top + 0.5}] [
     label $net c m5
 }
 
-# Inverters left of the spines, with their tracks below the array
-set inverter_x [expr {$spine_left - $spine_margin - [llength $complements] / 2 * $inverter_width}]
-set inverter_y [expr {$array_bottom + 0.5}]
+# Kit cells left of the spines, with their tracks below the array
+set gates_width 0
+foreach {cell pins} $kit_gates {set gates_width [expr {$gates_width + [dict get $kit_cells $cell width]}]}
+set gate_x [expr {$spine_left - $spine_margin - $gates_width}]
+set gate_y [expr {$array_bottom + 0.5}]
 set track_y [expr {$array_bottom - $channel_margin}]
-foreach {input output} $complements {
-    box values [um $inverter_x] [um $inverter_y] [um $inverter_x] [um $inverter_y]
-    getcell $inverter child 0 0
-    foreach net [list $input $output] pin {A Y} {
-        lassign [dict get $inverter_pins $pin] dx dy
-        set px [expr {$inverter_x + $dx}]
-        via via1 $px [expr {$inverter_y + $dy}]
-        rect m2 [expr {$px - $half_wire}] [expr {$inverter_y + $dy + 0.15}] [expr {$px + $half_wire}] [expr {$track_y - $half_wire - 0.05}]
+foreach {cell pins} $kit_gates {
+    box values [um $gate_x] [um $gate_y] [um $gate_x] [um $gate_y]
+    getcell $cell child 0 0
+    foreach {pin net} $pins {
+        lassign [dict get $kit_cells $cell $pin] dx dy
+        set px [expr {$gate_x + $dx}]
+        via via1 $px [expr {$gate_y + $dy}]
+        rect m2 [expr {$px - $half_wire}] [expr {$gate_y + $dy + 0.15}] [expr {$px + $half_wire}] [expr {$track_y - $half_wire - 0.05}]
         via via2 $px $track_y
         segment m3 $px $track_y $spine_x($net) $track_y
         to_spine $net $track_y
         set track_y [expr {$track_y - $track_pitch}]
     }
-    set inverter_x [expr {$inverter_x + $inverter_width}]
+    set gate_x [expr {$gate_x + [dict get $kit_cells $cell width]}]
 }
 
-# Inverter rails to the supply spines
-set rail_left [expr {$inverter_x - [llength $complements] / 2 * $inverter_width - 1.5}]
-foreach net {vdd vss} rail_y [list [expr {$inverter_y + 3.78}] $inverter_y] tap_x [list [expr {$rail_left + 0.5}] [expr {$rail_left - 0.5}]] {
-    rect m1 [expr {$tap_x - 0.25}] [expr {$rail_y - 0.22}] [expr {$inverter_x - 0.5}] [expr {$rail_y + 0.22}]
+# Cell rails to the supply spines
+set rail_left [expr {$gate_x - $gates_width - 1.5}]
+foreach net {vdd vss} rail_y [list [expr {$gate_y + 3.78}] $gate_y] tap_x [list [expr {$rail_left + 0.5}] [expr {$rail_left - 0.5}]] {
+    rect m1 [expr {$tap_x - 0.25}] [expr {$rail_y - 0.22}] [expr {$gate_x - 0.5}] [expr {$rail_y + 0.22}]
     via via1 $tap_x $rail_y
     rect m2 [expr {$tap_x - $half_wire}] [expr {$rail_y + 0.15}] [expr {$tap_x + $half_wire}] [expr {$track_y - $half_wire - 0.05}]
     via via2 $tap_x $track_y
