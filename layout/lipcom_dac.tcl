@@ -22,14 +22,15 @@ set spine_margin 1.5
 # the units of segments 1, 2 and 3, h the half cell and - a dummy slot. Row r,
 # column c pairs with row 15 - r, column 1 - c through the array centre, and
 # every bit and segment is made of such pairs. Bit 0 and the half cell cannot
-# pair, so they sit on either side of the centre. The segments take their
-# pairs at distances from the centre whose squares add up to within 2 % of
-# each other, so that a bow across the array shifts them alike.
+# pair, so they sit on either side of the centre.
+# Segments 1 and 2 mirror each other about the middle column line, and
+# segment 3 holds both slots of its rows. So no segment sees a twist across
+# the array, and a bow shifts the three within 4 % of each other.
 # Each row ends in a dummy sink on both sides.
 set slot_map {
-    {a c}
-    {b b}
-    {c a}
+    {a b}
+    {c c}
+    {b a}
     {b a}
     {c c}
     {a b}
@@ -40,9 +41,9 @@ set slot_map {
     {b a}
     {c c}
     {a b}
-    {a c}
-    {b b}
-    {c a}
+    {a b}
+    {c c}
+    {b a}
 }
 
 set ports {sgn mag0 mag1 mag2 mag3 mag4 half trim_p trim_n vbu vbuc vdd vss}
