@@ -35,7 +35,7 @@ cload trig 0 200f
 .control
 set num_threads=1
 save v(vdd) v(trig) v(vth) v(in_src)
-tran 0.2n 7.0u 0 0.5n
+tran 0.2n 7.0u 0 1n
 
 let half_supply = v(vdd)[0] / 2
 let high = v(trig) gt half_supply

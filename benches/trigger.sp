@@ -34,7 +34,7 @@ cload trig 0 200f
 * trig sampled at the end of each pulse and of the gap after it
 
 .control
-tran 0.2n 4.1u 0 1n
+tran 0.2n 4.1u 0 2n
 meas tran below1 find v(trig) at=0.7u
 meas tran gap1 find v(trig) at=1.08u
 meas tran above1 find v(trig) at=1.3u

@@ -12,6 +12,7 @@ from step_levels import balanced_input
 
 LEVELS = (31.5, -31.5, 0.5, -0.5)
 BALANCE_LIMIT = 1e-3  # V between the stage-1 outputs at the operating point
+NOMINAL_STEP = 0.8e-3  # V of input a level
 TOP = "lipcom"
 
 
@@ -56,9 +57,13 @@ def main():
     readings = {}
     for level in LEVELS:
         bench.word(**level_word(level))
-        # coarse over the whole trim range, then fine about the crossing
-        balance = balanced_input(bench, bench.vth - 0.045, bench.vth + 0.045, step=2e-3)
-        balance = balanced_input(bench, balance - 3e-3, balance + 3e-3, step=0.25e-3)
+        # coarse about the nominal balance (the whole trim range if that misses), then fine
+        expected = bench.vth - level * NOMINAL_STEP
+        try:
+            balance = balanced_input(bench, expected - 8e-3, expected + 8e-3, step=1e-3)
+        except measure.MeasurementError:
+            balance = balanced_input(bench, bench.vth - 0.045, bench.vth + 0.045, step=2e-3)
+        balance = balanced_input(bench, balance - 1e-3, balance + 1.02e-3, step=0.25e-3)
 
         # operating point with in held at the balance found by the sweep
         bench.spice.command(f"alter vin dc = {balance:.7g}")
