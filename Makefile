@@ -59,11 +59,11 @@ check:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# Datasheet plots from the last sign-off run of signoff/lipcom.toml (matplotlib) and the core picture
+# Datasheet plots from the last sign-off run of signoff/lipcom.toml (matplotlib) and the leaf pictures
 RUN ?= $(BUILD)/signoff/lipcom
 datasheet: layout
 	$(PYTHON) scripts/datasheet.py $(RUN) doc
-	$(KLAYOUT_PYTHON) layout/render.py $(BUILD)/layout/lipcom_core.gds doc/lipcom_core_layout.png
+	for leaf in $(LEAVES); do $(KLAYOUT_PYTHON) layout/render.py $(BUILD)/layout/$$leaf.gds doc/$${leaf}_layout.png || exit 1; done
 
 # Each block's shortest bench at the crossings of the ranges, outside CI; results in build/crossings/
 crossings: rtl layout

@@ -28,7 +28,7 @@ xdut in vth iref trim_en sgn mag0 mag1 mag2 mag3 mag4 half trig cmp vdd 0 lipcom
 cload trig 0 200f
 
 .control
-tran 2n 31u 0 10n
+tran 2n 31u 0 20n
 set wr_vecnames
 wrdata ramp.txt v(in) v(trig)
 .endc

@@ -1,4 +1,4 @@
-"""Draws doc/lipcom_core_layout.png from the built core.
+"""Draws a picture of a built leaf for the documents.
 
 make layout && $PYTHON_EXE layout/render.py build/layout/lipcom_core.gds doc/lipcom_core_layout.png
 """
@@ -17,9 +17,9 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 
-# A picture 600 pixels tall in the layout's own proportions
+# A picture in the layout's own proportions, 600 pixels tall or 1200 wide
 box = view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0)
-height = 600
+height = min(600, int(1200 * box.height() / box.width()))
 width = int(height * box.width() / box.height())
 view.resize(width, height)
 view.zoom_box(box)
