@@ -27,13 +27,13 @@ def level_balances(bench):
         bench.word(sgn=sgn, mag=mag, half=1)
         point = None
         if balance:
-            # Sweep 1 mV, then 4 mV, about the point one step on from the last, and the whole span if
-            # both miss. The limits reach ngspice rounded to 10 uV, so each sweep runs 20 uV past its
-            # span to keep its last point.
+            # Two points 1 mV apart about the point one step on from the last, then 4 mV, and the
+            # whole span if both miss. The limits reach ngspice rounded to 10 uV, so each sweep runs
+            # 20 uV past its span to keep its last point.
             guess = 2 * balance[-1] - balance[-2] if len(balance) > 1 else balance[-1] - 0.8e-3
-            for span in (0.5e-3, 2e-3):
+            for span, step in ((0.5e-3, 1e-3), (2e-3, 0.5e-3)):
                 try:
-                    point = balanced_input(bench, guess - span, guess + span + 20e-6)
+                    point = balanced_input(bench, guess - span, guess + span + 20e-6, step)
                     break
                 except measure.MeasurementError:
                     pass

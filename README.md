@@ -138,12 +138,20 @@ doc/crossings.md.
 
 ## Layout
 
-Stages one to three, the input switch and the trim_en inverter are drawn by layout/lipcom_core.tcl
-from the kit's Magic device generators: the pairs of stages one and two as common-centroid quads
-with dummies, the rppd loads interdigitated in four segments with dummy ends, stage 3's diode and
-cross-coupled loads in one common-centroid row, every block in its own substrate or n-well ring,
-and the wiring on Metal2 to Metal5 between two columns of blocks. The bias, the DAC and the output
-gate stay schematic, with estimated wire loads.
+Every leaf is drawn by its own short Magic script from the kit's device generators, and the
+shared geometry helpers (units, rectangles, vias, the device cells) are in layout/geometry.tcl.
+
+| Leaf | Script | Size | Matching |
+|---|---|---|---|
+| lipcom_core | layout/lipcom_core.tcl | 98.1 x 158.0 um | stage-1 and stage-2 pairs as common-centroid quads with dummies, rppd loads interdigitated in four segments with dummy ends, stage 3's diode and cross-coupled loads in one common-centroid row, every block in its own ring |
+| lipcom_dac | layout/lipcom_dac.tcl | 319.8 x 216.1 um | 16 rows of two unit slots; bits 1 and 2 and the three 8-unit segments each have their centroid at the array centre, segments 1 and 2 are mirror images, bit 0 and the half cell sit on either side of the centre, and every row ends in dummy sinks |
+| lipcom_bias | layout/lipcom_bias.tcl | 291.5 x 98.7 um | the constant-gm pair in one common-centroid row with dummies, R_b with dummy ends, the pMOS mirror and cascode legs in rows with dummies, and the 17 iref legs in four rows drawn with the DAC unit's own device calls |
+| lipcom_nor | layout/lipcom_nor.tcl | 31.3 x 33.3 um | NOR and stretch inverters of own transistors, with the stretch rppd and MOS capacitor |
+
+The DAC places the kit's inverter, NOR2 and NAND2 cells as they are, so LVS compares them with the
+kit's own netlist. The wiring between leaves is not drawn. spice/lipcom.sp carries it as
+cparasitic loads from a floorplan with the DAC beside stage 1, the bias below both and the output
+gate on the right of the core, at 0.1 fF/um of route.
 
 ![Core layout](doc/lipcom_core_layout.png)
 
@@ -184,12 +192,12 @@ rst_n, trim_en and cmp.
 |---|---|
 | spice/lipcom_core.sp, lipcom_stage1.sp, lipcom_stage2.sp, lipcom_stage3.sp | stages one to three with the trim-mode input switch |
 | spice/lipcom_bias.sp | constant-gm core, start-up, stage bias mirrors, iref mirror |
-| spice/lipcom_dac.sp | 1, 2, 4, 8 and 16 repeated units and the half cell, steered by sgn |
+| spice/lipcom_dac.sp | 1, 2 and 4 repeated units for bits 0 to 2, three segments of 8 units for bits 3 and 4, and the half cell, steered by sgn |
 | spice/lipcom_nor.sp | output NOR with the trim_en stretch |
 | rtl/lipcom_trim.sv | trim search |
 | rtl/lipcom_model.sv | real-number model of the analog top, read from a parameter file |
 | flow/ | the search's OpenROAD settings, constraints and run script |
-| layout/lipcom_core.tcl | Magic script that draws the core from the kit's device generators (`make layout`) |
+| layout/lipcom_core.tcl, lipcom_dac.tcl, lipcom_bias.tcl, lipcom_nor.tcl, geometry.tcl | Magic scripts that draw the four leaves from the kit's device generators (`make layout`) |
 | layout/add_extblock.py, layout/render.py | EXTBlock over the rppd bodies, which Magic leaves out; the picture below |
 | benches/ | plain ngspice decks, one per row, and the Icarus testbenches of the logic and model benches |
 | scripts/ | the step, trim, headroom, model, logic and flow benches, their measurements (trip points, error-function fit, flow reports), our own measurement of two layout rules, and the datasheet plots |

@@ -37,10 +37,9 @@ search and restart, and the search carries on where it stopped. A new rise of `t
 new search from the DAC-off state.
 
 If `trim_en` falls before `done`, the search aborts at once, without waiting for a clock. The bit
-under trial is dropped, the half cell turns on, the decided bits are held and `done` stays low.
-Note that a fall inside the last two clocks of a decision can still let that decision finish, so
-its bit may appear up to two clocks after the fall. At 40 MHz this lies inside the output stretch.
-At a clock below about 20 MHz it can change the trip point after `trig` is valid again.
+under trial is dropped, the half cell turns on, the decided bits are held and `done` stays low. A
+decision commits only while `trim_en` itself is still high, so a fall even one clock before the end
+of a decision leaves the word as it was, at any clock from 1 to 40 MHz (logic bench).
 
 ### Normal mode
 `trig` is high while `in` is below the trigger point and returns low once `in` rises above the
