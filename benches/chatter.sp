@@ -1,6 +1,7 @@
 LIPCOM output toggles while a noisy input stays inside the hysteresis band
 .include spice/lipcom.sp
 .param vdd=1.2 vth=0.98 away=20m
+.options klu
 
 vsup vdd 0 {vdd}
 vdig vdig 0 {vdd}

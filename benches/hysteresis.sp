@@ -1,6 +1,7 @@
 LIPCOM hysteresis from up and down input ramps at 2 mV/us
 .include spice/lipcom.sp
 .param vdd=1.2 vth=1.0 span=15m
+.options klu
 
 vsup vdd 0 {vdd}
 vdig vdig 0 {vdd}

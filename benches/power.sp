@@ -1,6 +1,7 @@
 LIPCOM supply power with the trim at full scale
 .include spice/lipcom.sp
 .param vdd=1.2 vth=0.98
+.options klu
 
 vsup vdd 0 {vdd}
 vdig vdig 0 {vdd}

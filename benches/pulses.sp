@@ -1,6 +1,7 @@
 LIPCOM response to photomultiplier pulses of rising depth below the baseline
 .include spice/lipcom.sp
 .param vdd=1.2 vth=0.98 base=1.0 tau=50n
+.options klu
 
 vsup vdd 0 {vdd}
 vdig vdig 0 {vdd}

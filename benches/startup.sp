@@ -1,6 +1,7 @@
 LIPCOM start-up of the constant-gm bias from a supply ramp and from the zero-current state
 .include spice/lipcom.sp
 .param vdd=1.2 vth=0.98 ramp_us=1
+.options klu
 
 * One transient holds three starts. The supply ramps from 0 (ramp start), then the core gates are
 * held at their zero-current levels for 5 us and released (held start), then held again and

@@ -1,6 +1,7 @@
 LIPCOM triggering at 30 mV overdrive on each side of the threshold
 .include spice/lipcom.sp
 .param vdd=1.2 vth=0.875 overdrive=30m
+.options klu
 .param base='max(1.0, vth+overdrive)' below='vth-overdrive' above='vth+overdrive'
 
 vsup vdd 0 {vdd}

@@ -1,5 +1,6 @@
 LIPCOM whole circuit with the trim search in the loop
 .include spice/lipcom.sp
+.options klu
 
 * supply
 vdd vdd 0 {vdd}

@@ -10,13 +10,16 @@ BITS = ("trim_en", "sgn", "mag0", "mag1", "mag2", "mag3", "mag4", "half")
 STAGE2 = ("xdut.xcore.out2p", "xdut.xcore.out2n")
 
 
-def deck(vdd, vth):
+# KLU solves the extracted leaves two to three times faster than Sparse, but .noise gives wrong
+# results under it, so a bench that runs .noise asks for sparse.
+def deck(vdd, vth, solver="klu"):
     bits = "\n".join(f"v{bit} {bit}_src 0 pwl(0 0 1 0)\nx{bit} {bit} {bit}_src vdig 0 sg13g2_buf_1" for bit in BITS)
     return f"""* LIPCOM command bench
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/spice/lipcom.sp
 .param vdd={vdd} vth={vth}
+.options {solver}
 
 * supplies and reference; the word drivers have their own supply, and the reference
 * source has 1 pF of output capacitance, as a pad and a real source present, without which

@@ -233,7 +233,7 @@ def run_model(folder, name, testbench, parameters, jobs, arguments):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    bench = Transistors("model")
+    bench = Transistors("model", solver="sparse")
 
     # DAC off at the fit thresholds
     fit, hysteresis = [], FIRST_HYSTERESIS

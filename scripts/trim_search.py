@@ -32,12 +32,12 @@ PROBE_FINE_STEP = 0.5e-9
 class ProbedBench(Bench):
     """The fixture with a bench current sink on trim_p, idle at 0 A, that acts as a continuous DAC."""
 
-    def __init__(self, name):
+    def __init__(self, name, solver="klu"):
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.vth = float(os.environ.get("SIGNOFF_VTH", "0.98"))
         folder = Path(os.environ["SIGNOFF_DIR"])
         path = folder / f"{name}.sp"
-        text = fixture.deck(self.vdd, self.vth)
+        text = fixture.deck(self.vdd, self.vth, solver)
         if not text.endswith("\n.end\n"):
             raise RuntimeError("the fixture deck does not end in .end, so the probe has no place")
         path.write_text(text[:-len(".end\n")] + "iprobe xdut.trim_p 0 dc 0\n.end\n")

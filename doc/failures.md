@@ -311,3 +311,13 @@ and only its 4 mV window hid this. Found when the window was narrowed to 1 mV: 6
 sweeps missed. Fix: the guess extrapolates from the last two points; the narrow sweep also runs 20
 uV past its span, since its limits reach ngspice rounded to 10 uV and could lose the last point.
 The bench now needs one 3-point sweep a level and took 117 s at tt against 130 s before.
+
+## CI over its 30 minutes with every leaf extracted
+The clean-clone CI took 37 min (2222 s) once the bias, the DAC and the output gate were extracted,
+and a spec-only run of signoff/lipcom.toml at six jobs took 35 min 52 s on 12,700 CPU-seconds,
+with every core busy throughout. The extracted leaves made every run slower, led by the 60 trim
+samples (3,840 s), the trigger (1,590 s) and step (2,190 s) benches. Fixes: the delay and trigger
+benches move their input 0.5 us after the operating point instead of 2 us, the trigger, pulse and
+hysteresis transients take their largest step from the events that they measure (2, 1 and 20 ns),
+and every bench except the two that run .noise uses the KLU solver. KLU gave the same figures to
+0.1 uV and took the step bench from 141 to 55 s and a trim sample from 80 to 64 s at one corner.
