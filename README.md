@@ -24,117 +24,120 @@ imbalance without losing gain and stays saturated at the top of the input range;
 stage-3 pair run in weak inversion. The stage tails come from a self-biased constant-gm core whose
 devices run at the stage-1 pair's current per square, so the pair's gm follows 1/R_b and every
 gain is close to a ratio of rppd resistors. The DAC unit is
-a fixed fraction of iref, so one trim step (I_unit/gm1) moves only with the rppd sheet. In trim
+a fixed fraction of iref, so one trim step (I_unit/gm1) moves only with the rppd sheet. Bits 0 to 2
+of the magnitude are binary groups of 1, 2 and 4 units, and bits 3 and 4 drive three thermometer
+segments of 8 units, so a carry of the top bits swaps 8 units for 7 and the step stays inside its
+window over unit mismatch. In trim
 mode both input gates see vth, the switched half of the cross-coupled load is off, and the
 search reads the comparator through a kit inverter. Each of its six decisions waits 256 clocks
 and is a majority vote over the last 127 of them.
 
 ## Results
 
-All four leaves (core, bias, DAC and output gate) are now drawn by their own scripts in layout/,
-with DRC 0 and LVS matched (`signoff run signoff/lipcom_core.toml --only drc,lvs`). The figures
-below still come from the earlier run, when only the core was drawn; a sign-off run on the drawn
-leaves has not been recorded in this file yet. `make sigma` gives the untrimmed sigma from 100
-samples a view, and doc/failures.md records its three draws.
-
-Every figure below comes from one `make check` run on a clean clone of commit 286219f
-(`signoff run signoff/lipcom.toml` and `signoff run signoff/lipcom_core.toml`), which ended
-SIGNOFF PASS for signoff/lipcom.toml and SIGNOFF OPEN for signoff/lipcom_core.toml. A second
-run on 145671c, after the model bench was limited to tt and the documents were written, gave the
-same figures and took 26 minutes on 8 cores. Stages one to
-three are the extracted layout (capacitance only) in every figure; the bias, the DAC, the output
-gate and the kit cells are schematics with estimated wire loads. signoff calls such a figure "met
-on the schematic" because part of the circuit is still schematic. Each row is the worst value over
-tt, slow_cold and fast_hot and the supplies and thresholds that the row names. The trim rows take
-20 mismatch samples at each corner. doc/datasheet.md gives the same run as min, typical and max,
-with its curves.
+Every figure below comes from one clean-clone `.ci/run` of commit dfb0b59 (`make check`, which
+runs `signoff run` on signoff/lipcom.toml and signoff/lipcom_core.toml). Both configurations ended
+SIGNOFF PASS, and the run took 21 min 26 s on 8 cores. All four leaves are the extracted layout
+(capacitance only) in every figure. Only the kit's standard cells (the DAC's inverters, NOR2 and
+NAND2, the read-back inverter and the benches' word buffers) stay schematic, which is why signoff
+calls the figures "met on the schematic". Each row is the worst value over tt, slow_cold and
+fast_hot and the supplies and thresholds that the row names. The trim rows take 20 mismatch
+samples at each corner. doc/datasheet.md gives the same run as min, typical and max, with its
+curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| delay at 30 mV overdrive, 1.0 V common mode, into 200 fF | at most 25 ns | 19.36 ns | slow_cold, 1.08 V | met |
-| hysteresis, vth 0.75 and 1.0 V, 1.08 to 1.32 V | 4 to 9 mV | 4.74 mV (greatest 7.99 mV) | slow_cold, 1.32 V, vth 1.0 V | met |
+| delay at 30 mV overdrive, 1.0 V common mode, into 200 fF | at most 25 ns | 20.72 ns | slow_cold, 1.08 V | met |
+| hysteresis, vth 0.75 and 1.0 V, 1.08 to 1.32 V | 4 to 9 mV | 4.82 mV (greatest 8.11 mV) | slow_cold, 1.32 V, vth 1.0 V | met |
 | trigger errors at 30 mV overdrive over the threshold range | 0 | 0 | every corner | met |
-| offset after trim | at most 1.0 mV | 0.64 mV | slow_cold, sample 13 | met |
-| trim range | at least 20 mV | 22.0 mV | fast_hot, sample 8 | met |
-| power with full-scale trim | at most 140 uW | 67.8 uW | tt | met |
-| model trip points against the extracted core (model against transistors) | within 0.5 mV | 0.399 mV | tt | met |
-| smallest trim step | at least 0.65 mV | 0.716 mV | fast_hot, vth 1.0 V | met |
-| largest trim step | at most 1.0 mV | 0.917 mV | slow_cold, vth 0.75 V | met |
+| offset after trim | at most 1.0 mV | 0.58 mV | slow_cold, sample 13 | met |
+| trim range | at least 20 mV | 22.3 mV | fast_hot, sample 18 | met |
+| power with full-scale trim | at most 140 uW | 69.3 uW | tt | met |
+| model trip points against the transistors | within 0.5 mV | 0.449 mV | tt | met |
+| smallest trim step | at least 0.65 mV | 0.723 mV | fast_hot, vth 1.0 V | met |
+| largest trim step | at most 1.0 mV | 0.903 mV | slow_cold, vth 0.75 V | met |
 | chatter, toggles with +-3 mV noise inside the band | 0 | 0 | every corner | met |
-| start-up settling, 1 and 100 us ramps and from zero current | at most 20 us | 4.96 us | slow_cold, 100 us ramp | met |
+| start-up settling, 1 and 100 us ramps and from zero current | at most 20 us | 4.80 us | slow_cold, 100 us ramp | met |
 | whole circuit with the search in the loop | 0 errors | 0 | every corner | met |
-| logic bench of the search, failed checks (RTL) | 0 | 0 of 3375 | 160 runs | met |
+| logic bench of the search, failed checks (RTL) | 0 | 0 of 3953 | 164 runs | met |
 | outputs unknown after reset (RTL) | 0 | 0 | | met |
 | routing and DRC violations of the search in the OpenROAD flow | 0 | 0 | | met |
-| setup slack at 40 MHz, slow and fast, 5 % derate | at least 0 | 13.50 ns | slow | met |
-| hold slack, slow and fast, 5 % derate | at least 0 | 0.093 ns | fast | met |
-| offset sigma before trim (stretch) | at most 3 mV | 1.73 mV | tt | met |
-| input-referred noise from .noise (stretch) | at most 0.3 mV | 0.209 mV | fast_hot | met |
-| core delay, signoff/lipcom_core.toml | at most 25 ns | 19.3 ns | slow_cold | open, see below |
+| setup slack at 40 MHz, slow and fast, 5 % derate | at least 0 | 13.39 ns | | met |
+| hold slack, slow and fast, 5 % derate | at least 0 | 0.096 ns | | met |
+| offset sigma before trim (stretch) | at most 3 mV | 1.75 mV (20 samples) | tt | met |
+| input-referred noise from .noise (stretch) | at most 0.3 mV | 0.191 mV | fast_hot | met |
+| core delay, signoff/lipcom_core.toml | at most 25 ns | 20.67 ns | slow_cold | met |
+
+The model row has little margin left (0.449 of 0.5 mV, against 0.399 mV with the binary DAC and
+only the core drawn). Where the larger difference comes from has not been traced.
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | late trim decisions | 0 | 0 | every corner and sample |
-| headroom, smallest Vds - Vdsat of the pairs and tail mirrors | at least 30 mV | 33.5 mV | fast_hot, vth 1.0 V |
-| hysteresis of every mismatch sample | 4 to 9 mV | 4.54 to 8.74 mV | slow_cold and fast_hot |
-| loop gain of the constant-gm core | at most 0.75 | 0.513 | fast_hot |
-| whole circuit with three mismatch samples at tt | 0 errors | 0 | levels -0.5, -3.5 and -0.5 found |
-| photomultiplier pulses, 10 to 250 mV deep, vth 20 mV below the baseline | 0 errors | 0 | every corner; 40 mV deep is the shallowest clean pulse |
-| signed residual after trim, mean plus and minus 3 sigma (stretch) | within 1.0 mV | -0.93 to 0.87 mV | slow_cold |
+| headroom, smallest Vds - Vdsat of the pairs, tail mirrors, DAC units, reference legs and bias mirror legs | at least 30 mV | 35.4 mV | fast_hot, 1.08 V, vth 1.0 V |
+| hysteresis of every mismatch sample | 4 to 9 mV | 4.47 to 8.68 mV | slow_cold and fast_hot |
+| loop gain of the constant-gm core | at most 0.75 | 0.512 | fast_hot |
+| DAC reference (vbu) settled after power-up | at most 14.7 us | 7.75 us | tt, 1 us ramp |
+| smallest trim step over 5 mismatch samples | at least 0.65 mV | 0.688 mV | fast_hot, vth 1.0 V, sample 3 |
+| largest trim step over 5 mismatch samples | at most 1.0 mV | 0.946 mV | slow_cold, vth 0.75 V, sample 4 |
+| whole circuit with three mismatch samples at tt | 0 errors | 0 | |
+| photomultiplier pulses, 10 to 250 mV deep, 20 and 50 ns recovery, vth 20 mV below the baseline | 0 errors | 0 | every corner |
+| smallest clean pulse past vth (stretch) | at most 30 mV | 26 mV | 20 ns recovery, every corner |
+| signed residual after trim, mean plus and minus 3 sigma (stretch) | within 1.0 mV | -0.92 to 0.82 mV | slow_cold |
 
-The same run gives LVS matched and zero DRC errors for the drawn core (15,498 um2), and our own
-measurement of LU.b (farthest N+ 19.0 um from a substrate tie) and of the wide-metal spacing (no
-wide line in the core) finds no violation. The five planted faults are caught:
+The same run gives LVS matched and zero DRC errors for all four leaves: the core (15,498 um2), the
+DAC (69,119 um2), the bias (28,782 um2) and the output gate (1,042 um2). Our own measurement of
+LU.b and of the wide-metal spacing finds no violation on any leaf. The five planted faults are
+caught:
 
 | Fault | Kind | Caught by |
 |---|---|---|
 | stage-3 switched load wired as diodes (schematic and layout) | circuit | row hysteresis |
-| start-up device left open | circuit | row startup, at slow_cold, the only corner where the core does not start on leakage |
-| one unit instance missing from the 16-unit DAC bit | circuit, moves the model's step table | row trim_step_min |
+| start-up device left open (schematic and bias layout) | circuit | row startup, at slow_cold, the only corner where the core does not start on leakage |
+| one unit missing from the second 8-unit DAC segment (schematic and layout) | circuit, moves the model's step table | row trim_step_min |
 | a dummy's gate on a signal net | layout | LVS |
 | the trial bit kept in the registered word on an abort | logic | row logic_bench |
 
-The model bench fits the model's parameter file from the extracted core at tt (DAC-off trip
+The model bench fits the model's parameter file from the extracted transistors at tt (DAC-off trip
 points at five thresholds, the 64 levels, the trim-mode offset, delay at four overdrives, the
 output stretch and the noise from .noise) and compares the model with the transistors at
 thresholds of 0.78 and 0.97 V and five words with half off, none of them used for the fit. Its
-S-curve scan with the model's noise on returns 0.202 mV of noise and 0.003 mV of offset, where the
-model was given 0.204 mV and 0 mV. The same run also ran the bench at slow_cold (0.699 mV, over
-the 0.5 mV that the specification asks at tt) and fast_hot (0.349 mV) as a printed row; it was
-then dropped to keep CI inside 30 minutes. The model has no change of the trim step with the
-threshold and none of the hysteresis with the trim level, and those leave the largest differences.
+S-curve scan with the model's noise on returns 0.187 mV of noise and 0.000 mV of offset, where the
+model was given 0.189 mV and 0 mV. The model has no change of the trim step with the threshold and
+none of the hysteresis with the trim level, and it was not compared at slow_cold and fast_hot in
+this run.
 
-The search (rtl/lipcom_trim.sv) goes through the stock OpenROAD flow at 40 MHz in 242 standard
-cells (3,662 um2 of cells, 32 flip-flops) on a die of 15,728 um2 with a core of 7,804 um2. The
-violation count holds the detailed router's markers, nets that fail the antenna check, and the
-markers of the kit's KLayout deck. It leaves out the deck's 13 global density and fill-coverage
-markers (Activ, GatPoly, Metal1 to Metal5 and the 800 um tiles), which the flow bench prints as
-`density_rule_markers`: those rules hold for a whole chip after its fill, and a block of 125 um
+The search (rtl/lipcom_trim.sv) goes through the stock OpenROAD flow at 40 MHz in 252 standard
+cells (3,671 um2 of cells) on a die of 15,942 um2 with a core of 7,887 um2. The violation count
+holds the detailed router's markers, nets that fail the antenna check, and the markers of the
+kit's KLayout deck. It leaves out the deck's 13 global density and fill-coverage markers (Activ,
+GatPoly, Metal1 to Metal5 and the 800 um tiles), which the flow bench prints as
+`density_rule_markers`. Those rules hold for a whole chip after its fill, and a block of 125 um
 with no Activ or GatPoly fill cannot meet them alone. The kit's own DRC runner keeps them apart in
-the same way (`--no_density`). The flow's own `make lvs` fails as installed and is not run; the
+the same way (`--no_density`). The flow's own `make lvs` fails as installed and is not run, so the
 search has no LVS of its own.
 
-The core-delay row of signoff/lipcom_core.toml stays open on a limit of the tool. signoff fails a
-row of a drawn (kind analog) configuration while its bench holds undrawn cells, and a bench of the
-core alone would need ideal sources in place of the bias, the DAC and the output gate. The delay
-row above simulates the same extracted core inside the whole circuit, and stands in.
-
 The signed residual after trim splits into the trim-mode offset that the search leaves (within
-half a step, at most 0.43 mV) and the difference between the trim-mode and normal-mode offsets,
+half a step, at most 0.42 mV) and the difference between the trim-mode and normal-mode offsets,
 which has a sigma of 0.17 to 0.19 mV over the samples of each corner. The trim bench prints both
 for every sample (`trim_mode_mv`, `mode_difference_mv`).
 
 The noise figure is an estimate from .noise (ngspice has no periodic noise analysis and its
 devices are silent in transient). It is the output noise at the stage-2 output from 1 kHz to
 10 GHz over the low-frequency gain to that node, with the 2 kOhm source resistor kept silent.
-The same bench prints the noise that a trim decision sees (`trim_noise_mv`, 0.15 to 0.19 mV).
+The same bench prints the noise that a trim decision sees (`trim_noise_mv`, 0.14 to 0.18 mV).
 The rppd model was checked to make thermal noise in .noise (19.5 nV/rtHz for 23 kOhm, as 4kTR
 gives).
-Everything that is not met yet stands in `signoff/pending` with its figure and reason, and
-`doc/failures.md` keeps the design failures met on the way. The crossings of the ranges are in
-doc/crossings.md.
+
+The 20-sample sigma of the offset row is a small draw. `make sigma` runs 100 samples at tt in the
+extracted and the schematic view and prints each sigma with its 95 % interval; doc/datasheet.md
+records its last run and doc/failures.md the earlier draws.
+
+Everything that is not met yet stands in `signoff/pending` with its figure and reason (the list
+is empty at this commit), and `doc/failures.md` keeps the design failures met on the way. The
+crossings of the ranges are in doc/crossings.md, from a run before the bias, the DAC and the
+output gate were drawn.
 
 ## Layout
 
@@ -144,7 +147,7 @@ shared geometry helpers (units, rectangles, vias, the device cells) are in layou
 | Leaf | Script | Size | Matching |
 |---|---|---|---|
 | lipcom_core | layout/lipcom_core.tcl | 98.1 x 158.0 um | stage-1 and stage-2 pairs as common-centroid quads with dummies, rppd loads interdigitated in four segments with dummy ends, stage 3's diode and cross-coupled loads in one common-centroid row, every block in its own ring |
-| lipcom_dac | layout/lipcom_dac.tcl | 319.8 x 216.1 um | 16 rows of two unit slots; bits 1 and 2 and the three 8-unit segments each have their centroid at the array centre, segments 1 and 2 are mirror images, bit 0 and the half cell sit on either side of the centre, and every row ends in dummy sinks |
+| lipcom_dac | layout/lipcom_dac.tcl | 319.8 x 216.1 um | 16 rows of two unit slots. Bits 1 and 2 and the three 8-unit segments each have their centroid at the array centre, segments 1 and 2 are mirror images, and bit 0 and the half cell sit on either side of the centre. Every row ends in dummy sinks |
 | lipcom_bias | layout/lipcom_bias.tcl | 291.5 x 98.7 um | the constant-gm pair in one common-centroid row with dummies, R_b with dummy ends, the pMOS mirror and cascode legs in rows with dummies, and the 17 iref legs in four rows drawn with the DAC unit's own device calls |
 | lipcom_nor | layout/lipcom_nor.tcl | 31.3 x 33.3 um | NOR and stretch inverters of own transistors, with the stretch rppd and MOS capacitor |
 
@@ -160,12 +163,13 @@ gate on the right of the core, at 0.1 fF/um of route.
 | Command | What it does |
 |---|---|
 | `make` | compiles the search for d_cosim and runs the whole circuit at the typical corner: power-up, reset, the trim search, then pulses on the input; prints the trim word found and the error count |
-| `make check` | builds everything from source (the search and the core layout), measures LU.b and the wide-metal spacing on the core, runs the measurement tests, runs `signoff run` on every configuration in `signoff/` (which also runs the model, logic and flow benches), then prints `signoff/pending` |
+| `make check` | builds everything from source (the search and the four leaf layouts), measures LU.b and the wide-metal spacing on every leaf, runs the measurement tests, runs `signoff run` on every configuration in `signoff/` (which also runs the model, logic and flow benches), then prints `signoff/pending` |
 
 `make layout` and `make rules` run the layout steps alone. `make model` runs the model bench at tt
 and leaves the parameter file at build/model/lipcom_model.txt, where rtl/lipcom_model.sv looks for
 it by default. `make flow` runs the OpenROAD flow alone, `make datasheet` draws the datasheet's
-plots from the last sign-off run (it needs matplotlib), and `make crossings` runs each block's
+plots from the last sign-off run (it needs matplotlib) and the leaf pictures, `make sigma` gives
+the untrimmed sigma from 100 samples in each view, and `make crossings` runs each block's
 shortest bench at the four crossing corners outside CI (doc/crossings.md).
 
 CI (`.ci/run`) installs what it uses and calls `make check`.
@@ -211,6 +215,10 @@ ngspice's ivlng shim for d_cosim), OpenROAD-flow-scripts under `$FLOW_HOME` with
 and KLayout, Python 3 with pytest (matplotlib for `make datasheet` only), the IHP SG13G2 PDK under `$PDK_ROOT`,
 and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+
+Every bench runs ngspice's KLU solver, which takes the extracted leaves two to three times faster
+than the default, except the noise bench and the model bench, which run .noise and keep the
+default solver because .noise gives wrong results under KLU.
 
 The whole-circuit bench clocks the search with an XSPICE digital oscillator (d_osc) rather than an
 analog source through a resistor. The clock reaches only the logic, never an analog node, and an

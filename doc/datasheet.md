@@ -12,8 +12,9 @@ at the threshold. After trim the residual offset is at most 1 mV.
 
 ### Power-up and reset
 The bias is a self-biased constant-gm core with its own start-up circuit, and needs no enable. It
-settles within 5 us of the supply reaching 90 % of its value (start-up bench, worst case 4.96 us at
-slow_cold with a 100 us ramp). `rst_n` is asynchronous and active low. It clears the trim word to
+settles within 5 us of the supply reaching 90 % of its value (start-up bench, worst case 4.80 us at
+slow_cold with a 100 us ramp). The DAC reference (vbu) is charged by iref alone through every DAC
+sink gate and takes longer, at most 7.75 us (tt, 1 us ramp). `rst_n` is asynchronous and active low. It clears the trim word to
 sign 0, magnitude 0 and half off, which leaves the DAC off, and clears `done`. Hold it low until
 the supply is in range. Its inputs may be unknown before and during reset, and every output of
 the search is defined on the first clock after the release (logic bench, reset test).
@@ -21,7 +22,9 @@ the search is defined on the first clock after the release (logic bench, reset t
 Without a search the comparator works untrimmed, with the offset spread given below.
 
 ### Trim sequence
-1. Raise `trim_en` at least 5 us after power-up, with `clk` running (40 MHz at most). From then
+1. Raise `trim_en` at least 5 us after power-up, with `clk` running (40 MHz at most). The first
+   decision that uses the DAC votes from 9.7 us after the rise at 40 MHz, by when the DAC
+   reference has settled. From then
    on `in` is disconnected, both input gates see `vth`, hysteresis is off and `trig` is held low.
    The preamplifier may keep running.
 2. The search starts three clocks after the rise (two synchroniser stages and the edge register).
@@ -68,42 +71,49 @@ Hysteresis is half the distance between the two trip points, as the specificatio
 
 ## Electrical characteristics
 
-All figures come from one `make check` run on a clean clone of commit 286219f. Corners are tt
-(1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, resistors and capacitors high) and fast_hot (ff,
-1.08 V, 85 C, low). Where a row names supplies or thresholds, min and max are taken over those as
-well, and typical is tt at 1.2 V. Stages one to three are the extracted layout (capacitance only);
-the bias, DAC, output gate and kit cells are schematics with estimated wire loads.
+All figures come from one clean-clone `.ci/run` of commit dfb0b59. Corners are tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.08 V, 85 C, low).
+Where a row names supplies or thresholds, min and max are taken over those as well, and typical is
+tt at 1.2 V. The core, the bias, the DAC and the output gate are the extracted layout (capacitance
+only), and the kit's standard cells are their schematics.
 
-| Parameter | Conditions | Min | Typ | Max | Unit | Netlist |
-|---|---|---|---|---|---|---|
-| Delay, in crossing vth to trig | 30 mV overdrive, vth 1.0 V, 200 fF, 1.08 to 1.32 V | 12.1 | 15.1 | 19.4 | ns | core extracted |
-| Hysteresis | vth 0.75 and 1.0 V, 1.08 to 1.32 V | 4.74 | 6.19 to 6.23 | 7.99 | mV | core extracted |
-| Hysteresis over mismatch | vth 0.98 V, 20 samples a corner | 4.54 | | 8.74 | mV | core extracted |
-| Offset before trim, sigma | tt, 20 samples | | 1.73 | | mV | core extracted |
-| Offset after trim | vth 0.98 V, 20 samples a corner | | 0.50 (tt, worst) | 0.64 | mV | core extracted |
-| Signed residual after trim, mean plus and minus 3 sigma | 20 samples a corner | -0.93 | | 0.87 | mV | core extracted |
-| Trim range, each sample | 20 samples a corner | 22.0 | 23.4 (tt, least) | 28.2 | mV | core extracted |
-| Trim step, over the 63 steps | vth 0.75 and 1.0 V | 0.716 | 0.761 to 0.808 | 0.917 | mV | core extracted |
-| Supply power, trim at full scale | tt | | 67.8 | | uW | core extracted |
-| Input-referred noise (estimate from .noise) | normal mode, 2 kOhm source | 0.164 | 0.185 | 0.209 | mV rms | core extracted |
-| Noise seen by a trim decision (estimate from .noise) | trim mode | 0.154 | 0.172 | 0.194 | mV rms | core extracted |
-| Start-up settling | 1 and 100 us supply ramps, and from zero current | 0.34 | 1.94 | 4.96 | us | schematic bias |
-| Output stretch after trim_en falls | | 90 | 103 | 127 | ns | schematic output gate |
-| Smallest clean photomultiplier pulse | vth 20 mV below the baseline | | 40 | | mV deep | core extracted |
-| Model trip points against the transistors | held-out thresholds and words | | 0.40 (tt) | 0.70 (slow_cold) | mV | model and core extracted |
+| Parameter | Conditions | Min | Typ | Max | Unit |
+|---|---|---|---|---|---|
+| Delay, in crossing vth to trig | 30 mV overdrive, vth 1.0 V, 200 fF, 1.08 to 1.32 V | 13.4 | 16.4 | 20.7 | ns |
+| Hysteresis | vth 0.75 and 1.0 V, 1.08 to 1.32 V | 4.82 | 6.29 to 6.33 | 8.11 | mV |
+| Hysteresis over mismatch | vth 0.98 V, 20 samples a corner | 4.47 | | 8.68 | mV |
+| Offset before trim, sigma | tt, 100 samples (`make sigma`) | | see below | | mV |
+| Offset after trim | vth 0.98 V, 20 samples a corner | | | 0.58 | mV |
+| Signed residual after trim, mean plus and minus 3 sigma | 20 samples a corner | -0.92 | | 0.82 | mV |
+| Trim range, each sample | 20 samples a corner | 22.3 | | 27.5 | mV |
+| Trim step, over the 63 steps | vth 0.75 and 1.0 V | 0.723 | 0.766 to 0.814 | 0.903 | mV |
+| Trim step over mismatch, every step of 5 samples | fast_hot vth 1.0 V, slow_cold vth 0.75 V | 0.688 | | 0.946 | mV |
+| Supply power, trim at full scale | tt | | 69.3 | | uW |
+| Input-referred noise (estimate from .noise) | normal mode, 2 kOhm source | 0.151 | 0.169 | 0.191 | mV rms |
+| Noise seen by a trim decision (estimate from .noise) | trim mode | 0.141 | 0.157 | 0.177 | mV rms |
+| Start-up settling of the stage bias | 1 and 100 us supply ramps, and from zero current | 0.39 | 1.75 | 4.80 | us |
+| DAC reference settling | 1 us supply ramp | | 7.75 | | us |
+| Output stretch after trim_en falls | tt | | 109 | | ns |
+| Smallest clean photomultiplier pulse | vth 20 mV below the baseline, 20 ns recovery | | 46 | 46 | mV deep |
+| Smallest clean photomultiplier pulse | vth 20 mV below the baseline, 50 ns recovery | | 36 | 40 | mV deep |
+| Model trip points against the transistors | thresholds and words not used for the fit | | 0.449 (tt) | | mV |
 
 The noise figures are estimates: ngspice has no periodic noise analysis and its devices are
 silent in transient, so both come from .noise at the stage-2 output referred to the input. The
-model-agreement figures at slow_cold (0.70 mV) and fast_hot (0.35 mV) come from the same run,
-which still ran the model bench at the extreme corners. The specification compares the model at
-tt only, where it is within its 0.5 mV. The model's parameter file has no change of the trim step
-with vth and none of the hysteresis with the trim level, and those two leave the largest
-differences at slow_cold.
+specification compares the model at tt only, where it is within its 0.5 mV. The model's parameter
+file has no change of the trim step with vth and none of the hysteresis with the trim level, and
+it was not compared at slow_cold and fast_hot in this run.
+
+The offset sigma before trim in the sign-off run is 1.75 mV from 20 samples at tt, which carries a
+standard error of about 16 %. `make sigma` gives the figure from 100 samples a view:
+
+SIGMA_TABLE
 
 The trim search (rtl/lipcom_trim.sv) runs at 40 MHz through the kit's OpenROAD flow, routed with
-no violation. The worst setup slack is 13.50 ns and the worst hold slack 0.093 ns over the slow and
-fast corners with a 5 % derate. It takes 242 standard cells on a die of 15,728 um² (flow bench).
-The drawn core is 15,498 um².
+no violation. The worst setup slack is 13.39 ns and the worst hold slack 0.096 ns over the slow and
+fast corners with a 5 % derate. It takes 252 standard cells on a die of 15,942 um² (flow bench).
+The drawn leaves take 15,498 um² (core), 69,119 um² (DAC), 28,782 um² (bias) and 1,042 um²
+(output gate).
 
 ## Curves
 
@@ -122,8 +132,8 @@ Delay against overdrive, taken on the transistors for the model's parameter file
 ![Delay](datasheet_delay.png)
 
 Trigger probability as the model's threshold is scanned across its trigger point with its input
-noise on, and the error function fitted to it. The fit returns 0.202 mV of noise where the model
-was given 0.204 mV, and an offset 0.003 mV from the given one:
+noise on, and the error function fitted to it. The fit returns 0.187 mV of noise where the model
+was given 0.189 mV, and an offset within 0.001 mV of the given one:
 
 ![S-curve](datasheet_scurve.png)
 
@@ -132,31 +142,43 @@ bench):
 
 ![Offsets](datasheet_offsets.png)
 
-Photomultiplier pulses of rising depth, with the threshold 20 mV below the baseline (pulse bench):
+Photomultiplier pulses of rising depth, with the threshold 20 mV below the baseline and 20 ns
+recovery (pulse bench):
 
 ![Pulses](datasheet_pulses.png)
 
-Core layout (stages one to three, input switch):
+Layouts of the four leaves: the core (stages one to three and the input switch), the DAC, the
+bias and the output gate, each to its own scale:
 
 ![Core layout](lipcom_core_layout.png)
 
+![DAC layout](lipcom_dac_layout.png)
+
+![Bias layout](lipcom_bias_layout.png)
+
+![Output gate layout](lipcom_nor_layout.png)
+
 ## Application limits
 
-The release point lies up to 9.4 mV above `vth`: the largest hysteresis over the mismatch samples
-(8.74 mV) plus the largest residual offset (0.64 mV). With five sigma of input noise (1.05 mV at
-fast_hot) on top, `vth` must sit at least 10.5 mV below the input's baseline. With less, `trig`
+The release point lies up to 9.3 mV above `vth`: the largest hysteresis over the mismatch samples
+(8.68 mV) plus the largest residual offset (0.58 mV). With five sigma of input noise (0.96 mV at
+fast_hot) on top, `vth` must sit at least 10.3 mV below the input's baseline. With less, `trig`
 can stay high after a pulse, since the input never returns above the release point, or toggle on
 the noise of the baseline.
 
-A pulse must reach past the trigger point for long enough to flip the comparator. With a 2 ns
-fall and a 30 ns exponential recovery and `vth` 20 mV below the baseline, pulses 40 mV deep (20 mV
-past vth) and deeper trigger once and release cleanly at every corner, and pulses 36 mV deep or
-less do not trigger (pulse bench, depths 10 to 250 mV). No pulse chattered.
+A pulse must reach past the trigger point for long enough to flip the comparator, and the 13 to
+21 ns delay sets how far. With a 2 ns fall and `vth` 20 mV below the baseline, every pulse from
+46 mV deep (26 mV past vth) triggers once and releases cleanly at every corner with a 20 ns
+exponential recovery. With a 50 ns recovery the same holds from 36 mV deep (16 mV past vth) at tt
+and slow_cold and from 40 mV at fast_hot (pulse bench, depths 10 to 250 mV). No pulse chattered.
 
-The trim step scales with `iref`. The steps lie between 0.716 and 0.917 mV at 1 uA, so `iref`
-must stay within about 0.91 to 1.09 uA to keep every step inside the specification's 0.65 to
-1.0 mV window. This range is scaled from the step bench and was not simulated.
+The trim step scales with `iref`. The steps lie between 0.723 and 0.903 mV at 1 uA without
+mismatch and between 0.688 and 0.946 mV over the mismatch samples, so `iref` must stay within
+about 0.95 to 1.05 uA to keep every step inside the specification's 0.65 to 1.0 mV window. This
+range is scaled from the step bench and was not simulated.
 
-The headroom bench keeps every pair and tail mirror of the core at least 30 mV inside saturation
-at vth 0.75 and 1.0 V with the trim at full scale (33.5 mV at worst, fast_hot). No run was made
+The headroom bench keeps the core's pairs and tail mirrors, the DAC's unit sinks and cascodes,
+the iref reference legs and the bias mirror legs at least 30 mV inside saturation at vth 0.75 and
+1.0 V and 1.08 to 1.32 V, with the trim at full scale and at plus and minus 1/2 (35.4 mV at
+worst, a pair device of stage 1 or 2 at fast_hot, 1.08 V, level -31.5). No run was made
 with `in` outside 0.72 to 1.03 V.

@@ -303,7 +303,10 @@ the length alone (0.3/40 um, the earlier attempt) gained little. Fix, in two par
 reference legs of 0.6/40 um (1.1 % a leg), which gave 0.6543 mV on the same sample with the DAC as
 schematic, still marginal; then bits 3 and 4 as three thermometer segments of 8 units, after which
 the five samples gave 0.679 to 0.717 mV at fast_hot and at most 0.942 mV at slow_cold (DAC as
-schematic, core and bias extracted). The worst step is now at the carry of bit 2 (3.5 to 4.5).
+schematic, core and bias extracted). The worst step is now at the carry of bit 2 (3.5 to 4.5). With
+the DAC drawn and extracted, the clean-clone run of dfb0b59 gave 0.688 mV (fast_hot, sample 3)
+and 0.946 mV (slow_cold, sample 4). The segments cost two kit gates and the wider sinks 13 % more
+DAC area than the binary map of the same sinks (69,119 against 61,295 um2).
 
 ## Step bench guessed two steps back
 The step bench's guess for the next balance point was the point before the last, not one step on,
