@@ -305,8 +305,8 @@ schematic, still marginal; then bits 3 and 4 as three thermometer segments of 8 
 the five samples gave 0.679 to 0.717 mV at fast_hot and at most 0.942 mV at slow_cold (DAC as
 schematic, core and bias extracted). The worst step is now at the carry of bit 2 (3.5 to 4.5). With
 the DAC drawn and extracted, the clean-clone run of dfb0b59 gave 0.688 mV (fast_hot, sample 3)
-and 0.946 mV (slow_cold, sample 4). The segments cost two kit gates and the wider sinks 13 % more
-DAC area than the binary map of the same sinks (69,119 against 61,295 um2).
+and 0.946 mV (slow_cold, sample 4). The segmented map, with its two gates, more end dummies and
+spines, takes 13 % more area than the binary map of the same sinks (69,119 against 61,295 um2).
 
 ## Step bench guessed two steps back
 The step bench's guess for the next balance point was the point before the last, not one step on,
