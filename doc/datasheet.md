@@ -107,7 +107,16 @@ it was not compared at slow_cold and fast_hot in this run.
 The offset sigma before trim in the sign-off run is 1.75 mV from 20 samples at tt, which carries a
 standard error of about 16 %. `make sigma` gives the figure from 100 samples a view:
 
-SIGMA_TABLE
+| View | Samples | Mean | Sigma | 95 % interval of sigma |
+|---|---|---|---|---|
+| all four leaves extracted | 100 | -0.21 mV | 2.32 mV | 2.03 to 2.69 mV |
+| schematic | 100 | +0.14 mV | 2.71 mV | 2.38 to 3.15 mV |
+
+This is `make sigma SIGMA_SEED=1` on the netlists of dfb0b59. The extracted view is 0.855 of the
+schematic's, and a test of the ratio gives a probability of 0.12 that both come from one
+population, so this draw alone does not separate the views. Three earlier draws, made when only
+the core was drawn, did separate them when pooled (doc/failures.md). Both estimates are below the
+specification's stretch limit of 3 mV, though the schematic's interval reaches 3.15 mV.
 
 The trim search (rtl/lipcom_trim.sv) runs at 40 MHz through the kit's OpenROAD flow, routed with
 no violation. The worst setup slack is 13.39 ns and the worst hold slack 0.096 ns over the slow and

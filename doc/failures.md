@@ -264,6 +264,9 @@ its area-scaled threshold term, and the drawn pairs and loads are split into mor
 the schematic's. For the stage-2 pair device, 200 instances gave 5.58 % current sigma as one
 24/0.2 um device with two fingers against 5.05 % as four 6/0.2 um devices. Resistor mismatch was
 shown not to depend on the segmentation. The rest of the gap is not traced yet.
+With all four leaves drawn, `make sigma SIGMA_SEED=1` gave 2.32 mV (2.03 to 2.69) extracted and
+2.71 mV (2.38 to 3.15) on the schematic, a ratio of 0.855 with a probability of 0.12 for one
+population.
 
 ## DAC reference cascode in triode
 At fast_hot, 1.08 V, full scale, vbuc - vbu was 48 mV and the unit sink sat at Vds - Vdsat =
@@ -313,7 +316,7 @@ The step bench's guess for the next balance point was the point before the last,
 and only its 4 mV window hid this. Found when the window was narrowed to 1 mV: 60 of 62 narrow
 sweeps missed. Fix: the guess extrapolates from the last two points; the narrow sweep also runs 20
 uV past its span, since its limits reach ngspice rounded to 10 uV and could lose the last point.
-The bench now needs one 3-point sweep a level and took 117 s at tt against 130 s before.
+With a 3-point sweep a level the bench took 117 s at tt against 130 s before; it now takes 2 points a level.
 
 ## CI over its 30 minutes with every leaf extracted
 The clean-clone CI took 37 min (2222 s) once the bias, the DAC and the output gate were extracted,
