@@ -65,12 +65,13 @@ datasheet: layout
 	$(PYTHON) scripts/datasheet.py $(RUN) doc
 	for leaf in $(LEAVES); do $(KLAYOUT_PYTHON) layout/render.py $(BUILD)/layout/$$leaf.gds doc/$${leaf}_layout.png || exit 1; done
 
-# Each block's shortest bench at the crossings of the ranges, outside CI; results in build/crossings/
+# Each block's shortest bench at the crossings of the ranges, without mismatch, outside CI;
+# results in build/crossings/
 crossings: rtl layout
 	mkdir -p $(BUILD)/crossings
 	for crossing in $(CROSSINGS); do \
 	  signoff sim crossings/lipcom.toml delay hysteresis startup step --corner $${crossing%:*} \
-	    --at vdd=$${crossing#*:} -j $(JOBS) --out $(BUILD)/crossings/$${crossing%:*} | tee $(BUILD)/crossings/$${crossing%:*}.txt; \
+	    --at vdd=$${crossing#*:} --samples 0 -j $(JOBS) --out $(BUILD)/crossings/$${crossing%:*} | tee $(BUILD)/crossings/$${crossing%:*}.txt; \
 	done
 
 # Untrimmed offset at tt over mismatch samples, extracted and schematic, outside CI.
