@@ -199,8 +199,8 @@ runs in both views, the DAC's operating points at 1.08 V and pulses near the app
        carry of the top bits swaps 8 units for 7 instead of 16 for 15. In a scratch run of the DAC
        alone over 30 seeds at fast_hot, the worst step was 0.935 of the mean with segments and
        0.899 with binary bits of the same size.
-     - project rows ``step_seeds_min`` (fast_hot, vth 1.0 V) and ``step_seeds_max`` (slow_cold,
-       vth 0.75 V), 5 samples each, every step of every sample
+     - project rows ``step_seeds_min`` and ``step_seeds_max`` at slow_cold and fast_hot, vth 0.75
+       and 1.0 V, 5 samples each, every step of every sample
    * - 24
      - The datasheet's untrimmed sigma (1.73 mV from 20 samples) was a low draw.
      - minor
