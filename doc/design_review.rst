@@ -222,7 +222,7 @@ runs in both views, the DAC's operating points at 1.08 V and pulses near the app
        does.
      - minor
      - The datasheet states the smallest clean pulse against its recovery time.
-     - project row ``pulses`` and stretch row ``pulse_depth`` at 20 and 50 ns recovery
+     - project row ``pulses`` and stretch row ``pulse_depth`` at 20, 30 and 50 ns recovery
    * - 27
      - The model holds 0.40 mV at tt but 0.70 mV at slow_cold, and has no change of the step with
        vth and none of the hysteresis with the trim level.

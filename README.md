@@ -82,7 +82,7 @@ Rows of the project's own, from the same run:
 | smallest trim step over 5 mismatch samples | at least 0.65 mV | 0.688 mV | fast_hot, vth 1.0 V, sample 3 |
 | largest trim step over 5 mismatch samples | at most 1.0 mV | 0.946 mV | slow_cold, vth 0.75 V, sample 4 |
 | whole circuit with three mismatch samples at tt | 0 errors | 0 | |
-| photomultiplier pulses, 10 to 250 mV deep, 20 and 50 ns recovery, vth 20 mV below the baseline | 0 errors | 0 | every corner |
+| photomultiplier pulses, 10 to 250 mV deep, 20, 30 and 50 ns recovery, vth 20 mV below the baseline | 0 errors | 0 | every corner |
 | smallest clean pulse past vth (stretch) | at most 30 mV | 26 mV | 20 ns recovery, every corner |
 | signed residual after trim, mean plus and minus 3 sigma (stretch) | within 1.0 mV | -0.92 to 0.82 mV | slow_cold |
 
@@ -154,7 +154,8 @@ shared geometry helpers (units, rectangles, vias, the device cells) are in layou
 The DAC places the kit's inverter, NOR2 and NAND2 cells as they are, so LVS compares them with the
 kit's own netlist. The wiring between leaves is not drawn. spice/lipcom.sp carries it as
 cparasitic loads from a floorplan with the DAC beside stage 1, the bias below both and the output
-gate on the right of the core, at 0.1 fF/um of route.
+gate on the right of the core, at 0.1 fF/um of route. `make datasheet` draws the pictures of the
+leaves (layout/render.py) into doc/.
 
 ![Core layout](doc/lipcom_core_layout.png)
 

@@ -95,6 +95,7 @@ only), and the kit's standard cells are their schematics.
 | DAC reference settling | 1 us supply ramp | | 7.75 | | us |
 | Output stretch after trim_en falls | tt | | 109 | | ns |
 | Smallest clean photomultiplier pulse | vth 20 mV below the baseline, 20 ns recovery | | 46 | 46 | mV deep |
+| Smallest clean photomultiplier pulse | vth 20 mV below the baseline, 30 ns recovery | | 40 | 43 | mV deep |
 | Smallest clean photomultiplier pulse | vth 20 mV below the baseline, 50 ns recovery | | 36 | 40 | mV deep |
 | Model trip points against the transistors | thresholds and words not used for the fit | | 0.449 (tt) | | mV |
 
@@ -178,8 +179,10 @@ the noise of the baseline.
 A pulse must reach past the trigger point for long enough to flip the comparator, and the 13 to
 21 ns delay sets how far. With a 2 ns fall and `vth` 20 mV below the baseline, every pulse from
 46 mV deep (26 mV past vth) triggers once and releases cleanly at every corner with a 20 ns
-exponential recovery. With a 50 ns recovery the same holds from 36 mV deep (16 mV past vth) at tt
-and slow_cold and from 40 mV at fast_hot (pulse bench, depths 10 to 250 mV). No pulse chattered.
+exponential recovery. With a 30 ns recovery the same holds from 40 mV deep (20 mV past vth) at tt
+and fast_hot and from 43 mV at slow_cold, and with a 50 ns recovery from 36 mV deep (16 mV past
+vth) at tt and slow_cold and from 40 mV at fast_hot (pulse bench, depths 10 to 250 mV). No pulse
+chattered.
 
 The trim step scales with `iref`. The steps lie between 0.723 and 0.903 mV at 1 uA without
 mismatch and between 0.688 and 0.946 mV over the mismatch samples, so `iref` must stay within
