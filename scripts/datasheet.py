@@ -84,7 +84,8 @@ def trip_points(run, target):
 def trim_levels(run, target):
     figure, (levels_axis, steps_axis) = plt.subplots(1, 2, figsize=(8.0, 3.6), dpi=100)
     for corner in CORNERS:
-        for folder in folders(run, "step", f"{corner}_vth_*"):
+        # the nominal runs only, not the mismatch samples
+        for folder in [f for f in folders(run, "step", f"{corner}_vth_*") if "_sample_" not in f.name]:
             rows = (folder / "levels.txt").read_text().split("\n")[1:]
             table = [tuple(map(float, row.split())) for row in rows if row.strip()]
             if len(table) != 64:
@@ -172,11 +173,11 @@ def s_curve(run, target):
 
 # Photomultiplier pulses
 def pulses(run, target):
-    figure, axis = axes("Photomultiplier pulses, vth 20 mV below the baseline (pulse bench)", "pulse depth below baseline (mV)", "clean triggers")
+    figure, axis = axes("Pulses, vth 20 mV below the baseline, 20 ns recovery", "pulse depth below baseline (mV)", "clean triggers")
     line = re.compile(r"^depth (\d+) mV: rises (\d+), falls (\d+)")
     for position, corner in enumerate(CORNERS):
         depths, clean = [], []
-        for text in (folders(run, "pulse", corner)[0] / "run.log").read_text().splitlines():
+        for text in (folders(run, "pulse", f"{corner}_tau_20n")[0] / "run.log").read_text().splitlines():
             match = line.match(text.strip())
             if match:
                 depths.append(int(match.group(1)))

@@ -34,9 +34,11 @@ and is a majority vote over the last 127 of them.
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` of commit dfb0b59 (`make check`, which
+Every figure below comes from one clean-clone `.ci/run` of commit c63f900 (`make check`, which
 runs `signoff run` on signoff/lipcom.toml and signoff/lipcom_core.toml). Both configurations ended
-SIGNOFF PASS, and the run took 21 min 26 s on 8 cores. All four leaves are the extracted layout
+SIGNOFF PASS, and the run took 26 min 41 s on 8 cores (an earlier run of dfb0b59, with the step
+over mismatch at two of the four corner and threshold pairs and no 30 ns pulses, gave the same
+figures in 21 min 26 s). All four leaves are the extracted layout
 (capacitance only) in every figure. Only the kit's standard cells (the DAC's inverters, NOR2 and
 NAND2, the read-back inverter and the benches' word buffers) stay schematic, which is why signoff
 calls the figures "met on the schematic". Each row is the worst value over tt, slow_cold and
@@ -79,11 +81,11 @@ Rows of the project's own, from the same run:
 | hysteresis of every mismatch sample | 4 to 9 mV | 4.47 to 8.68 mV | slow_cold and fast_hot |
 | loop gain of the constant-gm core | at most 0.75 | 0.512 | fast_hot |
 | DAC reference (vbu) settled after power-up | at most 14.7 us | 7.75 us | tt, 1 us ramp |
-| smallest trim step over 5 mismatch samples | at least 0.65 mV | 0.688 mV | fast_hot, vth 1.0 V, sample 3 |
-| largest trim step over 5 mismatch samples | at most 1.0 mV | 0.946 mV | slow_cold, vth 0.75 V, sample 4 |
+| smallest trim step over 5 mismatch samples, slow_cold and fast_hot, vth 0.75 and 1.0 V | at least 0.65 mV | 0.688 mV | fast_hot, vth 1.0 V, sample 3 |
+| largest trim step over 5 mismatch samples, slow_cold and fast_hot, vth 0.75 and 1.0 V | at most 1.0 mV | 0.946 mV | slow_cold, vth 0.75 V, sample 4 |
 | whole circuit with three mismatch samples at tt | 0 errors | 0 | |
 | photomultiplier pulses, 10 to 250 mV deep, 20, 30 and 50 ns recovery, vth 20 mV below the baseline | 0 errors | 0 | every corner |
-| smallest clean pulse past vth (stretch) | at most 30 mV | 26 mV | 20 ns recovery, every corner |
+| smallest clean pulse past vth (stretch) | at most 30 mV | 26 mV (16 to 23 mV at 30 and 50 ns) | 20 ns recovery, every corner |
 | signed residual after trim, mean plus and minus 3 sigma (stretch) | within 1.0 mV | -0.92 to 0.82 mV | slow_cold |
 
 The same run gives LVS matched and zero DRC errors for all four leaves: the core (15,498 um2), the

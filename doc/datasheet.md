@@ -71,7 +71,7 @@ Hysteresis is half the distance between the two trip points, as the specificatio
 
 ## Electrical characteristics
 
-All figures come from one clean-clone `.ci/run` of commit dfb0b59. Corners are tt (1.2 V, 27 C),
+All figures come from one clean-clone `.ci/run` of commit c63f900. Corners are tt (1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.08 V, 85 C, low).
 Where a row names supplies or thresholds, min and max are taken over those as well, and typical is
 tt at 1.2 V. The core, the bias, the DAC and the output gate are the extracted layout (capacitance
@@ -87,7 +87,7 @@ only), and the kit's standard cells are their schematics.
 | Signed residual after trim, mean plus and minus 3 sigma | 20 samples a corner | -0.92 | | 0.82 | mV |
 | Trim range, each sample | 20 samples a corner | 22.3 | | 27.5 | mV |
 | Trim step, over the 63 steps | vth 0.75 and 1.0 V | 0.723 | 0.766 to 0.814 | 0.903 | mV |
-| Trim step over mismatch, every step of 5 samples | fast_hot vth 1.0 V, slow_cold vth 0.75 V | 0.688 | | 0.946 | mV |
+| Trim step over mismatch, every step of 5 samples | slow_cold and fast_hot, vth 0.75 and 1.0 V | 0.688 | | 0.946 | mV |
 | Supply power, trim at full scale | tt | | 69.3 | | uW |
 | Input-referred noise (estimate from .noise) | normal mode, 2 kOhm source | 0.151 | 0.169 | 0.191 | mV rms |
 | Noise seen by a trim decision (estimate from .noise) | trim mode | 0.141 | 0.157 | 0.177 | mV rms |

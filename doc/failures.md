@@ -327,3 +327,5 @@ benches move their input 0.5 us after the operating point instead of 2 us, the t
 hysteresis transients take their largest step from the events that they measure (2, 1 and 20 ns),
 and every bench except the two that run .noise uses the KLU solver. KLU gave the same figures to
 0.1 uV and took the step bench from 141 to 55 s and a trim sample from 80 to 64 s at one corner.
+The clean-clone CI of c63f900, with the step over mismatch at both corners and both thresholds and
+the pulses at three recoveries, then took 26 min 41 s.
