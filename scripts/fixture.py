@@ -8,11 +8,12 @@ from ngshared import Ngspice
 ROOT = Path(__file__).resolve().parents[1]
 BITS = ("trim_en", "sgn", "mag0", "mag1", "mag2", "mag3", "mag4", "half")
 STAGE2 = ("xdut.xcore.out2p", "xdut.xcore.out2n")
+NOMINAL_STEP = 0.82e-3  # V of input a trim level, between 0.72 (fast_hot) and 0.92 mV (slow_cold)
 
 
 # KLU solves the extracted leaves two to three times faster than Sparse, but .noise gives wrong
 # results under it, so a bench that runs .noise asks for sparse.
-def deck(vdd, vth, solver="klu"):
+def deck(vdd, vth, solver="klu", extra=""):
     bits = "\n".join(f"v{bit} {bit}_src 0 pwl(0 0 1 0)\nx{bit} {bit} {bit}_src vdig 0 sg13g2_buf_1" for bit in BITS)
     return f"""* LIPCOM command bench
 .include {os.environ['SIGNOFF_HEADER']}
@@ -40,6 +41,7 @@ rin in_src in 2k
 
 xdut in vth iref trim_en sgn mag0 mag1 mag2 mag3 mag4 half trig cmp vdd 0 lipcom
 cload trig 0 200f
+{extra}
 .end
 """
 
@@ -47,12 +49,12 @@ cload trig 0 200f
 class Bench:
     """The analog top loaded once in ngspice, with its word and input under control."""
 
-    def __init__(self, name):
+    def __init__(self, name, solver="klu", extra=""):
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.vth = float(os.environ.get("SIGNOFF_VTH", "0.98"))
         folder = Path(os.environ["SIGNOFF_DIR"])
         path = folder / f"{name}.sp"
-        path.write_text(deck(self.vdd, self.vth))
+        path.write_text(deck(self.vdd, self.vth, solver, extra))
         self.spice = Ngspice(folder / f"{name}.log")
         self.spice.load(path)
 

@@ -7,12 +7,11 @@ from pathlib import Path
 
 import core_devices
 import measure
-from fixture import ROOT, Bench
+from fixture import NOMINAL_STEP, ROOT, Bench
 from step_levels import balanced_input
 
 LEVELS = (31.5, -31.5, 0.5, -0.5)
 BALANCE_LIMIT = 1e-3  # V between the stage-1 outputs at the operating point
-NOMINAL_STEP = 0.8e-3  # V of input a level
 TOP = "lipcom"
 
 

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 import measure
-from fixture import Bench
+from fixture import NOMINAL_STEP, Bench
 
 
 def levels():
@@ -30,7 +30,7 @@ def level_balances(bench):
             # Two points 1 mV apart about the point one step on from the last, then 4 mV, and the
             # whole span if both miss. The limits reach ngspice rounded to 10 uV, so each sweep runs
             # 20 uV past its span to keep its last point.
-            guess = 2 * balance[-1] - balance[-2] if len(balance) > 1 else balance[-1] - 0.8e-3
+            guess = 2 * balance[-1] - balance[-2] if len(balance) > 1 else balance[-1] - NOMINAL_STEP
             for span, step in ((0.5e-3, 1e-3), (2e-3, 0.5e-3)):
                 try:
                     point = balanced_input(bench, guess - span, guess + span + 20e-6, step)

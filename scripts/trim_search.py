@@ -1,13 +1,9 @@
 """Trim bench for one mismatch sample: the search as operating points, then the trimmed and raw trip points."""
 
-import os
 import sys
-from pathlib import Path
 
-import fixture
 import measure
-from fixture import STAGE2, Bench, word_bits
-from ngshared import Ngspice
+from fixture import NOMINAL_STEP, STAGE2, Bench, word_bits
 
 RAMP_RATE = 2e3  # V/s, 2 mV/us
 FAST_SEGMENT = 0.5e-6
@@ -20,7 +16,6 @@ TRIMMED_TRIP, TRIMMED_WINDOW = 6.5e-3, 4.5e-3
 
 # A step of 0.72 to 0.92 mV puts level 31.5 within 3.2 mV of 31.5 nominal steps, and the
 # band adds up to 9 mV either side.
-NOMINAL_STEP = 0.82e-3
 FULL_WINDOW, FULL_SPAN, FULL_STEP = 16e-3, 55e-3, 0.25e-3
 DECISION_TIME = 6.4e-6  # 256 clocks at 40 MHz
 RESOLUTION = 0.15e-3
@@ -33,16 +28,7 @@ class ProbedBench(Bench):
     """The fixture with a bench current sink on trim_p, idle at 0 A, that acts as a continuous DAC."""
 
     def __init__(self, name, solver="klu"):
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.vth = float(os.environ.get("SIGNOFF_VTH", "0.98"))
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        path = folder / f"{name}.sp"
-        text = fixture.deck(self.vdd, self.vth, solver)
-        if not text.endswith("\n.end\n"):
-            raise RuntimeError("the fixture deck does not end in .end, so the probe has no place")
-        path.write_text(text[:-len(".end\n")] + "iprobe xdut.trim_p 0 dc 0\n.end\n")
-        self.spice = Ngspice(folder / f"{name}.log")
-        self.spice.load(path)
+        super().__init__(name, solver, "iprobe xdut.trim_p 0 dc 0")
 
     def probe_sweep(self, start, stop, step):
         self.spice.command(f"dc iprobe {start:.6g} {stop:.6g} {step:.6g}")

@@ -46,47 +46,47 @@ fast_hot and the supplies and thresholds that the row names. The trim rows take 
 samples at each corner. doc/datasheet.md gives the same run as min, typical and max, with its
 curves.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| delay at 30 mV overdrive, 1.0 V common mode, into 200 fF | at most 25 ns | 20.72 ns | slow_cold, 1.08 V | met |
-| hysteresis, vth 0.75 and 1.0 V, 1.08 to 1.32 V | 4 to 9 mV | 4.82 mV (greatest 8.11 mV) | slow_cold, 1.32 V, vth 1.0 V | met |
-| trigger errors at 30 mV overdrive over the threshold range | 0 | 0 | every corner | met |
-| offset after trim | at most 1.0 mV | 0.58 mV | slow_cold, sample 13 | met |
-| trim range | at least 20 mV | 22.3 mV | fast_hot, sample 18 | met |
-| power with full-scale trim | at most 140 uW | 69.3 uW | tt | met |
-| model trip points against the transistors | within 0.5 mV | 0.449 mV | tt | met |
-| smallest trim step | at least 0.65 mV | 0.723 mV | fast_hot, vth 1.0 V | met |
-| largest trim step | at most 1.0 mV | 0.903 mV | slow_cold, vth 0.75 V | met |
-| chatter, toggles with +-3 mV noise inside the band | 0 | 0 | every corner | met |
-| start-up settling, 1 and 100 us ramps and from zero current | at most 20 us | 4.80 us | slow_cold, 100 us ramp | met |
-| whole circuit with the search in the loop | 0 errors | 0 | every corner | met |
-| logic bench of the search, failed checks (RTL) | 0 | 0 of 3953 | 164 runs | met |
-| outputs unknown after reset (RTL) | 0 | 0 | | met |
-| routing and DRC violations of the search in the OpenROAD flow | 0 | 0 | | met |
-| setup slack at 40 MHz, slow and fast, 5 % derate | at least 0 | 13.39 ns | | met |
-| hold slack, slow and fast, 5 % derate | at least 0 | 0.096 ns | | met |
-| offset sigma before trim (stretch) | at most 3 mV | 1.75 mV (20 samples) | tt | met |
-| input-referred noise from .noise (stretch) | at most 0.3 mV | 0.191 mV | fast_hot | met |
-| core delay, signoff/lipcom_core.toml | at most 25 ns | 20.67 ns | slow_cold | met |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| delay at 30 mV overdrive, 1.0 V common mode, into 200 fF | at most 25 ns | 20.72 ns | slow_cold, 1.08 V | extracted | met |
+| hysteresis, vth 0.75 and 1.0 V, 1.08 to 1.32 V | 4 to 9 mV | 4.82 mV (greatest 8.11 mV) | slow_cold, 1.32 V, vth 1.0 V | extracted | met |
+| trigger errors at 30 mV overdrive over the threshold range | 0 | 0 | every corner | extracted | met |
+| offset after trim | at most 1.0 mV | 0.58 mV | slow_cold, sample 13 | extracted | met |
+| trim range | at least 20 mV | 22.3 mV | fast_hot, sample 18 | extracted | met |
+| power with full-scale trim | at most 140 uW | 69.3 uW | tt | extracted | met |
+| model trip points against the transistors | within 0.5 mV | 0.449 mV | tt | model against extracted | met |
+| smallest trim step | at least 0.65 mV | 0.723 mV | fast_hot, vth 1.0 V | extracted | met |
+| largest trim step | at most 1.0 mV | 0.903 mV | slow_cold, vth 0.75 V | extracted | met |
+| chatter, toggles with +-3 mV noise inside the band | 0 | 0 | every corner | extracted | met |
+| start-up settling, 1 and 100 us ramps and from zero current | at most 20 us | 4.80 us | slow_cold, 100 us ramp | extracted | met |
+| whole circuit with the search in the loop | 0 errors | 0 | every corner | extracted | met |
+| logic bench of the search, failed checks (RTL) | 0 | 0 of 3953 | 164 runs | RTL | met |
+| outputs unknown after reset (RTL) | 0 | 0 | | RTL | met |
+| routing and DRC violations of the search in the OpenROAD flow | 0 | 0 | | routed search (flow) | met |
+| setup slack at 40 MHz, slow and fast, 5 % derate | at least 0 | 13.39 ns | | routed search (flow) | met |
+| hold slack, slow and fast, 5 % derate | at least 0 | 0.096 ns | | routed search (flow) | met |
+| offset sigma before trim (stretch) | at most 3 mV | 1.75 mV (20 samples) | tt | extracted | met |
+| input-referred noise from .noise (stretch) | at most 0.3 mV | 0.191 mV | fast_hot | extracted | met |
+| core delay, signoff/lipcom_core.toml | at most 25 ns | 20.67 ns | slow_cold | extracted core, lipcom_core.toml | met |
 
 The model row has little margin left (0.449 of 0.5 mV, against 0.399 mV with the binary DAC and
 only the core drawn). Where the larger difference comes from has not been traced.
 
 Rows of the project's own, from the same run:
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| late trim decisions | 0 | 0 | every corner and sample |
-| headroom, smallest Vds - Vdsat of the pairs, tail mirrors, DAC units, reference legs and bias mirror legs | at least 30 mV | 35.4 mV | fast_hot, 1.08 V, vth 1.0 V |
-| hysteresis of every mismatch sample | 4 to 9 mV | 4.47 to 8.68 mV | slow_cold and fast_hot |
-| loop gain of the constant-gm core | at most 0.75 | 0.512 | fast_hot |
-| DAC reference (vbu) settled after power-up | at most 14.7 us | 7.75 us | tt, 1 us ramp |
-| smallest trim step over 5 mismatch samples, slow_cold and fast_hot, vth 0.75 and 1.0 V | at least 0.65 mV | 0.688 mV | fast_hot, vth 1.0 V, sample 3 |
-| largest trim step over 5 mismatch samples, slow_cold and fast_hot, vth 0.75 and 1.0 V | at most 1.0 mV | 0.946 mV | slow_cold, vth 0.75 V, sample 4 |
-| whole circuit with three mismatch samples at tt | 0 errors | 0 | |
-| photomultiplier pulses, 10 to 250 mV deep, 20, 30 and 50 ns recovery, vth 20 mV below the baseline | 0 errors | 0 | every corner |
-| smallest clean pulse past vth (stretch) | at most 30 mV | 26 mV (16 to 23 mV at 30 and 50 ns) | 20 ns recovery, every corner |
-| signed residual after trim, mean plus and minus 3 sigma (stretch) | within 1.0 mV | -0.92 to 0.82 mV | slow_cold |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| late trim decisions | 0 | 0 | every corner and sample | extracted |
+| headroom, smallest Vds - Vdsat of the pairs, tail mirrors, DAC units, reference legs and bias mirror legs | at least 30 mV | 35.4 mV | fast_hot, 1.08 V, vth 1.0 V | extracted |
+| hysteresis of every mismatch sample | 4 to 9 mV | 4.47 to 8.68 mV | slow_cold and fast_hot | extracted |
+| loop gain of the constant-gm core | at most 0.75 | 0.512 | fast_hot | extracted |
+| DAC reference (vbu) settled after power-up | at most 14.7 us | 7.75 us | tt, 1 us ramp | extracted |
+| smallest trim step over 5 mismatch samples, slow_cold and fast_hot, vth 0.75 and 1.0 V | at least 0.65 mV | 0.688 mV | fast_hot, vth 1.0 V, sample 3 | extracted |
+| largest trim step over 5 mismatch samples, slow_cold and fast_hot, vth 0.75 and 1.0 V | at most 1.0 mV | 0.946 mV | slow_cold, vth 0.75 V, sample 4 | extracted |
+| whole circuit with three mismatch samples at tt | 0 errors | 0 | | extracted |
+| photomultiplier pulses, 10 to 250 mV deep, 20, 30 and 50 ns recovery, vth 20 mV below the baseline | 0 errors | 0 | every corner | extracted |
+| smallest clean pulse past vth (stretch) | at most 30 mV | 26 mV (16 to 23 mV at 30 and 50 ns) | 20 ns recovery, every corner | extracted |
+| signed residual after trim, mean plus and minus 3 sigma (stretch) | within 1.0 mV | -0.92 to 0.82 mV | slow_cold | extracted |
 
 The same run gives LVS matched and zero DRC errors for all four leaves: the core (15,498 um2), the
 DAC (69,119 um2), the bias (28,782 um2) and the output gate (1,042 um2). Our own measurement of

@@ -329,3 +329,25 @@ and every bench except the two that run .noise uses the KLU solver. KLU gave the
 0.1 uV and took the step bench from 141 to 55 s and a trim sample from 80 to 64 s at one corner.
 The clean-clone CI of c63f900, with the step over mismatch at both corners and both thresholds and
 the pulses at three recoveries, then took 26 min 41 s.
+
+## Compact bias layout: spacing, area and substrate
+The first hand-placed draw of the bias failed M2.b at every active reference leg (0.20 um against
+0.21 um), because the sink drains were brought up to a vbu bus above the row while the
+generator's Metal2 gate strap runs the whole 40 um of the sink and ends 0.2 um from the drain
+pad. Fix: the sink drains drop to a second vbu bus over the row's vss tie strip. Three
+single-terminal buses (ib1 to ib3) then failed M3.d at 0.06 um2 against 0.144 um2; every bus is
+now at least 0.8 um long. The first LVS found an untied substrate (9 nMOS bodies, 2 rppd ends),
+because the via stacks from the psub strips to the vss spine had no via3; the stack now includes
+via3 where it lands on a spine.
+
+## Segmented DAC layout: a pin off the grid
+The first LVS of the segmented DAC found 153 nets against 152 and the sgn inverter's input off
+the sgn port. Cause: the inverter's A pin point from the LEF (0.4675 um) fell off the 5 nm grid
+once the cell row moved, the 0.2 um via box rounded to 0.195 um, and Magic wrote no via1 cut for
+it. Fix: pin points on the 5 nm grid (A at 0.47 um).
+
+## Datasheet plots after the mismatch rows grew
+`make datasheet` drew every mismatch sample of the step rows as a nominal trim-level curve, with
+wrong labels, and found no pulse run once the pulse folders carried the recovery in their names.
+Cause: both plots matched run folders by corner alone. Fix: the trim-level plot skips sample
+folders and the pulse plot reads the 20 ns runs.
