@@ -235,4 +235,4 @@ runs in both views, the DAC's operating points at 1.08 V and pulses near the app
      - serious
      - The trim bench sweeps coarse to fine about the expected trip points (46 s a sample at tt,
        from 72 s), and the step bench sweeps 1 mV about each expected balance point.
-     - clean-clone ``.ci/run``: 26 min 41 s on 8 cores
+     - clean-clone ``.ci/run``: 23 min 40 s on 8 cores (913edd1)

@@ -34,11 +34,11 @@ and is a majority vote over the last 127 of them.
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` of commit c63f900 (`make check`, which
+Every figure below comes from one clean-clone `.ci/run` of commit 913edd1 (`make check`, which
 runs `signoff run` on signoff/lipcom.toml and signoff/lipcom_core.toml). Both configurations ended
-SIGNOFF PASS, and the run took 26 min 41 s on 8 cores (an earlier run of dfb0b59, with the step
-over mismatch at two of the four corner and threshold pairs and no 30 ns pulses, gave the same
-figures in 21 min 26 s). All four leaves are the extracted layout
+SIGNOFF PASS, and the run took 23 min 40 s on 8 cores. Earlier clean-clone runs of c63f900 (26 min
+41 s) and of dfb0b59 (21 min 26 s, with the step over mismatch at two of the four corner and
+threshold pairs and no 30 ns pulses) gave the same worst figures. All four leaves are the extracted layout
 (capacitance only) in every figure. Only the kit's standard cells (the DAC's inverters, NOR2 and
 NAND2, the read-back inverter and the benches' word buffers) stay schematic, which is why signoff
 calls the figures "met on the schematic". Each row is the worst value over tt, slow_cold and

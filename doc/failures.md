@@ -328,7 +328,7 @@ hysteresis transients take their largest step from the events that they measure 
 and every bench except the two that run .noise uses the KLU solver. KLU gave the same figures to
 0.1 uV and took the step bench from 141 to 55 s and a trim sample from 80 to 64 s at one corner.
 The clean-clone CI of c63f900, with the step over mismatch at both corners and both thresholds and
-the pulses at three recoveries, then took 26 min 41 s.
+the pulses at three recoveries, then took 26 min 41 s, and that of 913edd1 23 min 40 s.
 
 ## Compact bias layout: spacing, area and substrate
 The first hand-placed draw of the bias failed M2.b at every active reference leg (0.20 um against
