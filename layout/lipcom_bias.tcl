@@ -29,7 +29,7 @@ set cascode_p_l 1
 
 # Resistors as series segments, um
 set rb_w 1
-set rb_l 108
+set rb_l 106
 set rb_segments 6
 set rc_w 0.5
 set rc_l 175

@@ -7,8 +7,8 @@ set s1_pair_nf 1
 set s1_load_w 1
 set s1_load_l 57
 set s1_load_segments 4
-set s1_tail_w 4
-set s1_tail_l 8
+set s1_tail_w 2
+set s1_tail_l 16
 set s1_tail_units 8
 set s1_tail_columns 2
 set switch_n_w 1
@@ -25,7 +25,7 @@ set s2_pair_nf 2
 set s2_load_w 1
 set s2_load_l 107
 set s2_load_segments 4
-set s2_shift_l 24
+set s2_shift_l 16
 set s2_tail_w 0.5
 set s2_tail_l 4
 set s2_tail_units 4

@@ -19,8 +19,8 @@ xm2a nmid vbn degen vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u 
 xm2b nmid vbn degen vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xm2c nmid vbn degen vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xm2d nmid vbn degen vss sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* R_b, 27.9 kOhm, 2.1 uA at 27 C
-xrb degen vss vss rppd w=1u l=108u b=0
+* R_b, 27.4 kOhm, 2.1 uA at 27 C; its length centres the trim step in its window
+xrb degen vss vss rppd w=1u l=106u b=0
 
 * pMOS cascode diode
 * The drop across xrc sets the cascode gate, so the mirror devices keep about 0.2 V across them without a second bias branch.

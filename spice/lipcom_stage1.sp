@@ -22,14 +22,17 @@ xr1 vdd trim_p vss rppd w=1u l=57u b=0
 xr2 vdd trim_n vss rppd w=1u l=57u b=0
 
 * tail mirror
-* W/L 0.5 for a low Vdsat under the tail, long L for the ratio
-xmb ib1 ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmt1 tail ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmt2 tail ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmt3 tail ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmt4 tail ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmt5 tail ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmt6 tail ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmt7 tail ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmt8 tail ib1 vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The tail node follows vth from 0.36 to 0.69 V, and these devices gain about 2.5 % of current
+* per 100 mV of drain voltage at L 8. At W/L 1/8 and L 16 the diode's Vgs sits in the middle of
+* that range and the gain is 1 %/100 mV, so the 1:8 ratio stays within 2.5 % and the pair's gm
+* keeps to the core's over vth and corners.
+xmb ib1 ib1 vss vss sg13_lv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt1 tail ib1 vss vss sg13_lv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt2 tail ib1 vss vss sg13_lv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt3 tail ib1 vss vss sg13_lv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt4 tail ib1 vss vss sg13_lv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt5 tail ib1 vss vss sg13_lv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt6 tail ib1 vss vss sg13_lv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt7 tail ib1 vss vss sg13_lv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt8 tail ib1 vss vss sg13_lv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends lipcom_stage1

@@ -11,11 +11,11 @@ xm2 outp inn tail vss sg13_lv_nmos w=24u l=0.2u ng=1 as=8.16p ad=8.16p ps=48.68u
 xr1 top outn vss rppd w=1u l=107u b=0
 xr2 top outp vss rppd w=1u l=107u b=0
 
-* The shared resistor lowers the output common mode by about 50 mV so that the stage-3
+* The shared resistor lowers the output common mode by about 35 mV so that the stage-3
 * pair stays saturated under its pMOS loads at slow_cold. A larger shift starves this
-* pair of Vds at fast_hot.
-* 6.3 kOhm at 8 uA
-xr3 vdd top vss rppd w=1u l=24u b=0
+* pair of Vds when the fast devices run hot with high-value passives.
+* 4.2 kOhm at 8 uA
+xr3 vdd top vss rppd w=1u l=16u b=0
 
 * tail mirror
 * long L keeps the 1:4 ratio within 3 %
