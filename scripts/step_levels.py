@@ -6,6 +6,7 @@ from pathlib import Path
 
 import measure
 from fixture import NOMINAL_STEP, Bench
+from ngshared import SimulationError
 
 
 def levels():
@@ -29,13 +30,14 @@ def level_balances(bench):
         if balance:
             # Two points 1 mV apart about the point one step on from the last, then 4 mV, and the
             # whole span if both miss. The limits reach ngspice rounded to 10 uV, so each sweep runs
-            # 20 uV past its span to keep its last point.
+            # 20 uV past its span to keep its last point. A sweep whose first point does not
+            # converge is tried again from the next span, which starts elsewhere.
             guess = 2 * balance[-1] - balance[-2] if len(balance) > 1 else balance[-1] - NOMINAL_STEP
             for span, step in ((0.5e-3, 1e-3), (2e-3, 0.5e-3)):
                 try:
                     point = balanced_input(bench, guess - span, guess + span + 20e-6, step)
                     break
-                except measure.MeasurementError:
+                except (measure.MeasurementError, SimulationError):
                     pass
         if point is None:
             point = balanced_input(bench, bench.vth - 0.045, bench.vth + 0.045)
