@@ -65,13 +65,19 @@ datasheet: layout
 	$(PYTHON) scripts/datasheet.py $(RUN) doc
 	for leaf in $(LEAVES); do $(KLAYOUT_PYTHON) layout/render.py $(BUILD)/layout/$$leaf.gds doc/$${leaf}_layout.png || exit 1; done
 
-# Each block's shortest bench at the crossings of the ranges, without mismatch, outside CI;
-# results in build/crossings/
+# Each block's shortest bench and the headroom bench at the crossings of the ranges, without
+# mismatch, then the step over mismatch at the two crossings that signoff/lipcom_crossings.toml
+# leaves out; outside CI, results in build/crossings/
+MISMATCH_CROSSINGS := ss_passives_low:1.08 ff_passives_high:1.08
 crossings: rtl layout
 	mkdir -p $(BUILD)/crossings
 	for crossing in $(CROSSINGS); do \
-	  signoff sim crossings/lipcom.toml delay hysteresis startup step --corner $${crossing%:*} \
+	  signoff sim crossings/lipcom.toml delay hysteresis startup step headroom --corner $${crossing%:*} \
 	    --at vdd=$${crossing#*:} --samples 0 -j $(JOBS) --out $(BUILD)/crossings/$${crossing%:*} | tee $(BUILD)/crossings/$${crossing%:*}.txt; \
+	done
+	for crossing in $(MISMATCH_CROSSINGS); do \
+	  signoff sim crossings/lipcom.toml step --corner $${crossing%:*} --at vdd=$${crossing#*:} -j $(JOBS) \
+	    --out $(BUILD)/crossings/$${crossing%:*}_mismatch | tee $(BUILD)/crossings/$${crossing%:*}_mismatch.txt; \
 	done
 
 # Untrimmed offset at tt over mismatch samples, extracted and schematic, outside CI.

@@ -351,3 +351,33 @@ it. Fix: pin points on the 5 nm grid (A at 0.47 um).
 wrong labels, and found no pulse run once the pulse folders carried the recovery in their names.
 Cause: both plots matched run folders by corner alone. Fix: the trim-level plot skips sample
 folders and the pulse plot reads the 20 ns runs.
+
+## Trim step over mismatch at the crossings
+At ff_cold_high (ff, 1.32 V, -20 C, low-value passives) the smallest step over five mismatch
+samples was 0.636 mV, and the nominal steps ran from 0.670 mV there to 0.922 mV at ss_hot_high.
+The step is I_unit/gm1, with I_unit a fixed part of iref and gm1 following 1/R_b, so the rppd
+corner alone gives a factor of 1.24 between these two crossings. Operating points at the seven
+corners split the rest: the stage-1 tail mirror put 0.99 to 1.085 times the core current into
+the pair, because its W/L 4/8 devices gain 2.5 % of current per 100 mV and the tail node follows
+vth from 0.36 to 0.69 V while the diode sat at 0.30 to 0.38 V. That moved gm1 by up to 6 %, at
+its largest at vth 1.0 V in the fast corners. Fix: the tail devices are W/L 2/16, whose diode sits
+at 0.45 to 0.58 V, in the middle of the tail's range, with 1 % per 100 mV. The ratio now stays
+within 0.98 to 1.024 and the nominal spread between the two crossings fell from 1.376 to 1.346.
+The DAC mirror (0.977 to 1.017 of 2/17 iref) was left as it is, because its error lowers the
+step at slow_cold and raises it at fast_hot, where the resistor corner pushes the other way.
+
+## Stage-2 pair short of headroom at ff_passives_high
+At ff_passives_high (ff, 1.08 V, 85 C, high-value passives) the stage-2 pair had 24 to 27 mV of
+Vds - Vdsat against the project's 30 mV, and the smaller stage-1 current of the new tail mirror
+took away a few mV more at vth 0.75 V. Cause: the pair's drain sits below vdd by the shared
+level-shift resistor and its load, both of which grow with the hot current and the high sheet,
+while its source follows the stage-1 outputs down by a small hot Vgs. Fix: the level shift went
+from 6.3 to 4.2 kOhm (about 35 mV), which left 33 mV at the worst point, now the stage-1 pair at
+vth 1.0 V. Hysteresis and delay at slow_cold, where the shift keeps the stage-3 pair saturated,
+stayed at 4.81 mV and 15.1 ns on the schematic.
+
+## Step sweep without a first point
+One step run at ff_cold_high stopped on "Transient op failed, timestep too small" at the first
+point of a 1 mV sweep after a word change. Cause: every DC sweep starts from a new operating
+point, and gmin and source stepping both failed at that word. Fix: a sweep that fails is tried
+again over the next, wider span, which starts from another input. The run then finished.
