@@ -18,32 +18,31 @@ set channel_margin 0.8
 set spine_pitch 0.8
 set spine_margin 1.5
 
-# Slot map, top row first. A digit is a unit of that magnitude bit, a, b and c
-# the units of segments 1, 2 and 3, h the half cell and - a dummy slot. Row r,
-# column c pairs with row 15 - r, column 1 - c through the array centre, and
-# every bit and segment is made of such pairs. Bit 0 and the half cell cannot
-# pair, so they sit on either side of the centre.
-# Segments 1 and 2 mirror each other about the middle column line, and
-# segment 3 holds both slots of its rows. So no segment sees a twist across
-# the array, and a bow shifts the three within 4 % of each other.
+# Slot map, top row first. A number k is a unit of segment k, 0 the unit of
+# magnitude bit 0, h the half cell and - a dummy slot. Row r, column c pairs
+# with row 15 - r, column 1 - c through the array centre, and the two units of
+# every segment are such a pair, so a linear gradient cancels in each segment.
+# Bit 0 and the half cell cannot pair, so they sit on either side of the
+# centre. Segments k and 16 - k share a row pair at the same distance from the
+# centre, so a bow shifts the first and last codes alike.
 # Each row ends in a dummy sink on both sides.
 set slot_map {
-    {a b}
-    {c c}
-    {b a}
-    {b a}
-    {c c}
-    {a b}
-    {2 2}
-    {0 1}
-    {1 h}
-    {2 2}
-    {b a}
-    {c c}
-    {a b}
-    {a b}
-    {c c}
-    {b a}
+    {1 15}
+    {2 14}
+    {3 13}
+    {4 12}
+    {5 11}
+    {6 10}
+    {7 9}
+    {0 8}
+    {8 h}
+    {9 7}
+    {10 6}
+    {11 5}
+    {12 4}
+    {13 3}
+    {14 2}
+    {15 1}
 }
 
 set ports {sgn mag0 mag1 mag2 mag3 mag4 half trim_p trim_n vbu vbuc vdd vss}
@@ -62,18 +61,33 @@ set kit_cells {
     sg13g2_inv_1 {width 1.44 A {0.47 1.685} Y {0.97 0.9}}
     sg13g2_nor2_1 {width 1.92 A {0.515 1.685} B {1.45 1.685} Y {1.02 0.9}}
     sg13g2_nand2_1 {width 1.92 B {0.475 1.685} A {1.435 1.685} Y {0.96 2.4}}
+    sg13g2_a21oi_1 {width 2.4 B1 {0.46 1.61} Y {0.965 1.02} A1 {1.45 1.7} A2 {1.945 1.69}}
 }
+
+# Decoder as in the schematic, each gate beside the inverter that it drives
+set lower {1 or21 2 mag2 3 and21}
 set kit_gates {
     sg13g2_inv_1 {A sgn Y sgnb}
     sg13g2_inv_1 {A mag0 Y mag0b}
-    sg13g2_inv_1 {A mag1 Y mag1b}
-    sg13g2_inv_1 {A mag2 Y mag2b}
-    sg13g2_nor2_1 {A mag3 B mag4 Y seg1b}
-    sg13g2_inv_1 {A seg1b Y seg1}
-    sg13g2_inv_1 {A mag4 Y mag4b}
-    sg13g2_nand2_1 {A mag3 B mag4 Y seg3b}
-    sg13g2_inv_1 {A seg3b Y seg3}
     sg13g2_inv_1 {A half Y halfb}
+    sg13g2_nor2_1 {A mag3 B mag4 Y seg4b}
+    sg13g2_inv_1 {A seg4b Y seg4}
+    sg13g2_inv_1 {A mag4 Y seg8b}
+    sg13g2_nand2_1 {A mag3 B mag4 Y seg12b}
+    sg13g2_inv_1 {A seg12b Y seg12}
+    sg13g2_nor2_1 {A mag1 B mag2 Y or21b}
+    sg13g2_inv_1 {A or21b Y or21}
+    sg13g2_nand2_1 {A mag1 B mag2 Y and21b}
+    sg13g2_inv_1 {A and21b Y and21}
+}
+foreach {q low} $lower {
+    foreach {cell inputs k} [list \
+        sg13g2_nor2_1 [list A seg4 B $low] $q \
+        sg13g2_a21oi_1 [list A1 seg4 A2 $low B1 mag4] [expr {4 + $q}] \
+        sg13g2_a21oi_1 [list A1 mag4 A2 $low B1 seg12] [expr {8 + $q}] \
+        sg13g2_nand2_1 [list A seg12 B $low] [expr {12 + $q}]] {
+        lappend kit_gates $cell [concat $inputs Y seg${k}b] sg13g2_inv_1 [list A seg${k}b Y seg$k]
+    }
 }
 
 # Devices
@@ -104,7 +118,7 @@ set strip_y [expr {$strip_via_y - 0.4}]
 set above_y 1.5
 # A vss track keeps the sign lines off the cascode bias
 set gate_nets {vbu vbuc vss sgn sgnb}
-set enable_tracks 6
+set enable_tracks 4
 set enable_y [expr {$above_y + [llength $gate_nets] * $track_pitch}]
 set enable_top [expr {$enable_y + ($enable_tracks - 1) * $track_pitch}]
 set row_pitch [expr {$enable_top + 0.6 - ($strip_y - 0.25)}]
@@ -232,21 +246,24 @@ set array_right [expr {$columns * $slot_pitch - $device_gap}]
 set left_end [expr {-$device_gap - $sink_width}]
 set right_end [expr {$array_right + $device_gap + $sink_width}]
 
-# Spines left of the array, supplies and biases nearest
-set spines {vss vdd vbu vbuc sgn sgnb half halfb mag0 mag0b mag1 mag1b mag2 mag2b seg1 seg1b mag4 mag4b seg3 seg3b mag3}
+# Spines left of the array, supplies and biases nearest. The decoder's inner
+# nets (or21, and21 and their complements) stay on their tracks.
+set enable_nets {0 {mag0 mag0b} h {half halfb}}
+for {set k 1} {$k <= 15} {incr k} {
+    dict set enable_nets $k [list [expr {$k == 8 ? "mag4" : "seg$k"}] seg${k}b]
+}
+set spines [concat {vss vdd vbu vbuc sgn sgnb} {*}[dict values $enable_nets] {mag1 mag2 mag3}]
 set i 0
 foreach net $spines {
     set spine_x($net) [expr {$left_end - $spine_margin - $i * $spine_pitch}]
     incr i
 }
-set spine_left [expr {$left_end - $spine_margin - ($i - 1) * $spine_pitch}]
 
 proc to_spine {net y} {
     lappend ::spine_y($net) $y
     via via3 $::spine_x($net) $y
 }
 
-set enable_nets {0 {mag0 mag0b} 1 {mag1 mag1b} 2 {mag2 mag2b} a {seg1 seg1b} b {mag4 mag4b} c {seg3 seg3b} h {half halfb}}
 for {set index 0} {$index < $rows} {incr index} {
     set line [lindex $slot_map $index]
     set row [expr {$rows - 1 - $index}]
@@ -330,12 +347,21 @@ foreach net {trim_p trim_n} index {4 5} join_y [list [expr {$array_top + 0.5}] [
     label $net c m5
 }
 
-# Kit cells left of the spines, with their tracks below the array
-set gates_width 0
-foreach {cell pins} $kit_gates {set gates_width [expr {$gates_width + [dict get $kit_cells $cell width]}]}
-set gate_x [expr {$spine_left - $spine_margin - $gates_width}]
-set gate_y [expr {$array_bottom + 0.5}]
-set track_y [expr {$array_bottom - $channel_margin}]
+# Kit cells in a row under the array. Each net of the cells takes one track
+# between the array and the row, which runs on to the net's spine if it has one.
+set nets {}
+foreach {cell pins} $kit_gates {
+    foreach {pin net} $pins {if {$net ni $nets} {lappend nets $net}}
+}
+lappend nets vdd vss
+set y [expr {$array_bottom - $channel_margin}]
+foreach net $nets {
+    set decoder_y($net) $y
+    set y [expr {$y - $track_pitch}]
+}
+set gate_y [expr {$y + $track_pitch - $channel_margin - 4.0}]
+set cells_x 0
+set gate_x $cells_x
 foreach {cell pins} $kit_gates {
     box values [um $gate_x] [um $gate_y] [um $gate_x] [um $gate_y]
     getcell $cell child 0 0
@@ -343,25 +369,30 @@ foreach {cell pins} $kit_gates {
         lassign [dict get $kit_cells $cell $pin] dx dy
         set px [expr {$gate_x + $dx}]
         via via1 $px [expr {$gate_y + $dy}]
-        rect m2 [expr {$px - $half_wire}] [expr {$gate_y + $dy + 0.15}] [expr {$px + $half_wire}] [expr {$track_y - $half_wire - 0.05}]
-        via via2 $px $track_y
-        segment m3 $px $track_y $spine_x($net) $track_y
-        to_spine $net $track_y
-        set track_y [expr {$track_y - $track_pitch}]
+        rect m2 [expr {$px - $half_wire}] [expr {$gate_y + $dy - 0.15}] [expr {$px + $half_wire}] [expr {$decoder_y($net) + $half_wire + 0.05}]
+        via via2 $px $decoder_y($net)
+        lappend reach($net) $px
     }
     set gate_x [expr {$gate_x + [dict get $kit_cells $cell width]}]
 }
 
-# Cell rails to the supply spines
-set rail_left [expr {$gate_x - $gates_width - 1.5}]
+# Cell rails, tapped left of the row
+set rail_left [expr {$cells_x - 1.5}]
 foreach net {vdd vss} rail_y [list [expr {$gate_y + 3.78}] $gate_y] tap_x [list [expr {$rail_left + 0.5}] [expr {$rail_left - 0.5}]] {
     rect m1 [expr {$tap_x - 0.25}] [expr {$rail_y - 0.22}] [expr {$gate_x - 0.5}] [expr {$rail_y + 0.22}]
     via via1 $tap_x $rail_y
-    rect m2 [expr {$tap_x - $half_wire}] [expr {$rail_y + 0.15}] [expr {$tap_x + $half_wire}] [expr {$track_y - $half_wire - 0.05}]
-    via via2 $tap_x $track_y
-    segment m3 $tap_x $track_y $spine_x($net) $track_y
-    to_spine $net $track_y
-    set track_y [expr {$track_y - $track_pitch}]
+    rect m2 [expr {$tap_x - $half_wire}] [expr {$rail_y - 0.15}] [expr {$tap_x + $half_wire}] [expr {$decoder_y($net) + $half_wire + 0.05}]
+    via via2 $tap_x $decoder_y($net)
+    lappend reach($net) $tap_x
+}
+
+# Decoder tracks
+foreach net $nets {
+    if {[info exists spine_x($net)]} {
+        lappend reach($net) $spine_x($net)
+        to_spine $net $decoder_y($net)
+    }
+    segment m3 [tcl::mathfunc::min {*}$reach($net)] $decoder_y($net) [tcl::mathfunc::max {*}$reach($net)] $decoder_y($net)
 }
 
 # Spines, with the port labels on their top ends

@@ -24,10 +24,11 @@ imbalance without losing gain and stays saturated at the top of the input range;
 stage-3 pair run in weak inversion. The stage tails come from a self-biased constant-gm core whose
 devices run at the stage-1 pair's current per square, so the pair's gm follows 1/R_b and every
 gain is close to a ratio of rppd resistors. The DAC unit is
-a fixed fraction of iref, so one trim step (I_unit/gm1) moves only with the rppd sheet. Bits 0 to 2
-of the magnitude are binary groups of 1, 2 and 4 units, and bits 3 and 4 drive three thermometer
-segments of 8 units, so a carry of the top bits swaps 8 units for 7 and the step stays inside its
-window over unit mismatch. In trim
+a fixed fraction of iref, so one trim step (I_unit/gm1) moves only with the rppd sheet. Bit 0 of
+the magnitude is one unit, and bits 1 to 4 are decoded into 15 thermometer segments of 2 units
+(segment k is on when mag[4:1] >= k). The worst carry then swaps one segment for the bit-0 unit, 2
+units against 1, which keeps the step inside its window over unit mismatch at the crossings of the
+corners as well. In trim
 mode both input gates see vth, the switched half of the cross-coupled load is off, and the
 search reads the comparator through a kit inverter. Each of its six decisions waits 256 clocks
 and is a majority vote over the last 127 of them.
@@ -39,8 +40,8 @@ runs `signoff run` on signoff/lipcom.toml and signoff/lipcom_core.toml). Both co
 SIGNOFF PASS, and the run took 23 min 40 s on 8 cores. Earlier clean-clone runs of c63f900 (26 min
 41 s) and of dfb0b59 (21 min 26 s, with the step over mismatch at two of the four corner and
 threshold pairs and no 30 ns pulses) gave the same worst figures. All four leaves are the extracted layout
-(capacitance only) in every figure. Only the kit's standard cells (the DAC's inverters, NOR2 and
-NAND2, the read-back inverter and the benches' word buffers) stay schematic, which is why signoff
+(capacitance only) in every figure. Only the kit's standard cells (the DAC's inverters and decoder
+gates, the read-back inverter and the benches' word buffers) stay schematic, which is why signoff
 calls the figures "met on the schematic". Each row is the worst value over tt, slow_cold and
 fast_hot and the supplies and thresholds that the row names. The trim rows take 20 mismatch
 samples at each corner. doc/datasheet.md gives the same run as min, typical and max, with its
@@ -97,7 +98,7 @@ caught:
 |---|---|---|
 | stage-3 switched load wired as diodes (schematic and layout) | circuit | row hysteresis |
 | start-up device left open (schematic and bias layout) | circuit | row startup, at slow_cold, the only corner where the core does not start on leakage |
-| one unit missing from the second 8-unit DAC segment (schematic and layout) | circuit, moves the model's step table | row trim_step_min |
+| one unit missing from the DAC's segment 8 of 2 units (schematic and layout) | circuit, moves the model's step table | row trim_step_min |
 | a dummy's gate on a signal net | layout | LVS |
 | the trial bit kept in the registered word on an abort | logic | row logic_bench |
 
@@ -149,15 +150,18 @@ shared geometry helpers (units, rectangles, vias, the device cells) are in layou
 | Leaf | Script | Size | Matching |
 |---|---|---|---|
 | lipcom_core | layout/lipcom_core.tcl | 98.1 x 158.0 um | stage-1 and stage-2 pairs as common-centroid quads with dummies, rppd loads interdigitated in four segments with dummy ends, stage 3's diode and cross-coupled loads in one common-centroid row, every block in its own ring |
-| lipcom_dac | layout/lipcom_dac.tcl | 319.8 x 216.1 um | 16 rows of two unit slots. Bits 1 and 2 and the three 8-unit segments each have their centroid at the array centre, segments 1 and 2 are mirror images, and bit 0 and the half cell sit on either side of the centre. Every row ends in dummy sinks |
+| lipcom_dac | layout/lipcom_dac.tcl | 318.5 x 214.4 um | 16 rows of two unit slots. The two units of every segment sit point-symmetric about the array centre, segments k and 16 - k share a row pair, and bit 0 and the half cell sit on either side of the centre. Every row ends in dummy sinks, and the decoder's kit cells sit in one row under the array |
 | lipcom_bias | layout/lipcom_bias.tcl | 291.5 x 98.7 um | the constant-gm pair in one common-centroid row with dummies, R_b with dummy ends, the pMOS mirror and cascode legs in rows with dummies, and the 17 iref legs in four rows drawn with the DAC unit's own device calls |
 | lipcom_nor | layout/lipcom_nor.tcl | 31.3 x 33.3 um | NOR and stretch inverters of own transistors, with the stretch rppd and MOS capacitor |
 
-The DAC places the kit's inverter, NOR2 and NAND2 cells as they are, so LVS compares them with the
-kit's own netlist. The wiring between leaves is not drawn. spice/lipcom.sp carries it as
-cparasitic loads from a floorplan with the DAC beside stage 1, the bias below both and the output
-gate on the right of the core, at 0.1 fF/um of route. `make datasheet` draws the pictures of the
-leaves (layout/render.py) into doc/.
+The DAC places the kit's inverter, NOR2, NAND2 and AOI21 cells as they are, so LVS compares them
+with the kit's own netlist. The DAC was redrawn with its 2-unit segments after the run in Results.
+It passes LVS and DRC at 68,275 um2, and its step bench has been run at tt and over mismatch at the
+two crossing corners (Design failures, "Trim step over mismatch at the crossings"), but the rest of
+the sign-off has not been rerun on it. The wiring between leaves is not drawn. spice/lipcom.sp
+carries it as cparasitic loads from a floorplan with the DAC beside stage 1, the bias below both and
+the output gate on the right of the core, at 0.1 fF/um of route. `make datasheet` draws the pictures
+of the leaves (layout/render.py) into doc/.
 
 ![Core layout](doc/lipcom_core_layout.png)
 
@@ -199,7 +203,7 @@ rst_n, trim_en and cmp.
 |---|---|
 | spice/lipcom_core.sp, lipcom_stage1.sp, lipcom_stage2.sp, lipcom_stage3.sp | stages one to three with the trim-mode input switch |
 | spice/lipcom_bias.sp | constant-gm core, start-up, stage bias mirrors, iref mirror |
-| spice/lipcom_dac.sp | 1, 2 and 4 repeated units for bits 0 to 2, three segments of 8 units for bits 3 and 4, and the half cell, steered by sgn |
+| spice/lipcom_dac.sp | one unit for bit 0, 15 thermometer segments of 2 units for bits 1 to 4 with their decoder, and the half cell, steered by sgn |
 | spice/lipcom_nor.sp | output NOR with the trim_en stretch |
 | rtl/lipcom_trim.sv | trim search |
 | rtl/lipcom_model.sv | real-number model of the analog top, read from a parameter file |

@@ -351,3 +351,25 @@ it. Fix: pin points on the 5 nm grid (A at 0.47 um).
 wrong labels, and found no pulse run once the pulse folders carried the recovery in their names.
 Cause: both plots matched run folders by corner alone. Fix: the trim-level plot skips sample
 folders and the pulse plot reads the 20 ns runs.
+
+## Trim step over mismatch at the crossings
+The nominal step moves by about 1.34 times between the crossing corners ff_cold_high and
+ss_hot_high (1.32 V), so the carries' unit mismatch has little of the 0.65 to 1.0 mV window left.
+One extracted sample lost 6.5 % of a step at a carry of bit 2, where 4 units were swapped for 3.
+Cause: the step at a carry is the difference of the groups that switch, so its mismatch grows with
+the units that change (7 at a bit-2 carry, 15 at a carry of the 8-unit segments). Fix: bit 0 stays
+one unit and bits 1 to 4 are decoded into 15 thermometer segments of 2 units, so the worst carry
+compares 2 units with 1 and switches 3. The decoder is made of kit NOR2, AOI21 and NAND2 cells,
+each with an inverter for the true enable. Each row now holds two segments and needs four enable
+tracks instead of six, so the DAC shrank to 318.5 by 214.4 um (68,275 against 69,119 um2).
+With the DAC extracted, the step bench over five mismatch samples at vdd 1.32 V gave:
+
+| Corner | vth | Smallest step | Largest step |
+|---|---|---|---|
+| ff_cold_high | 0.75 V | 0.670 mV | 0.767 mV |
+| ff_cold_high | 1.0 V | 0.666 mV (sample 2, level 1.5 to 2.5) | 0.761 mV |
+| ss_hot_high | 0.75 V | 0.876 mV | 0.969 mV (sample 4, level 30.5 to 31.5) |
+| ss_hot_high | 1.0 V | 0.862 mV | 0.953 mV |
+
+The nominal circuit at tt gave 0.781 to 0.817 mV. The full sign-off has not been rerun on the
+segmented DAC.
