@@ -159,7 +159,10 @@ set switches [list [list \
     [list [mos nmos $switch_n_w $switch_l 1 up] {d s1_gate g trim_enb s in}] \
     [list [mos nmos $switch_n_w $switch_l 1 up] {d s1_gate g trim_en s vth}] \
     [list [mos nmos $inverter_n_w $inverter_l 1 up] {d trim_enb g trim_en s vss}]]]
-block s1_nmos psub left [concat $switches $s1_tail $s1_quad]
+block s1_nmos psub left [concat $switches $s1_quad]
+
+# The long tail devices get a ring of their own, which keeps every N+ area within 20 um of a tie
+block s1_tail psub left $s1_tail
 
 block s1_pmos nwell left [list [list \
     [list [mos pmos $switch_p_w $switch_l 1 up] {d s1_gate g trim_en s in}] \
