@@ -8,6 +8,8 @@ from a second reading of the plan and were checked with the first-cut circuit. C
 come from a reading of the first cut and of its clean-clone sign-off run, block by block. Cases
 21 to 28 come from a reading of the second landing, with more mismatch draws, 100-sample offset
 runs in both views, the DAC's operating points at 1.08 V and pulses near the application limit.
+Cases 33 to 37 come from a reading of the drawn leaves, with the step over mismatch and the
+headroom bench run at the crossings of the ranges and another draw of the trim rows.
 
 .. list-table::
    :header-rows: 1
@@ -236,3 +238,44 @@ runs in both views, the DAC's operating points at 1.08 V and pulses near the app
      - The trim bench sweeps coarse to fine about the expected trip points (46 s a sample at tt,
        from 72 s), and the step bench sweeps 1 mV about each expected balance point.
      - clean-clone ``.ci/run``: 23 min 40 s on 8 cores (913edd1)
+   * - 33
+     - At ff_cold_high (ff, 1.32 V, -20 C, low-value passives) the smallest step over five mismatch
+       samples is 0.636 mV. The nominal step runs from 0.670 mV there to 0.922 mV at ss_hot_high,
+       where the rppd corner and the temperature push the same way.
+     - serious
+     - The stage-1 tail mirror is W/L 2/16, which holds the pair's current to the core's within
+       2.5 % over vth and corners (it was up to 8.5 % high). Bits 1 to 4 of the DAC drive 15
+       thermometer segments of 2 units, so the worst carry compares 2 units with 1. R_b centres
+       the step. The rppd corner (a factor of 1.24 on the step, since I_unit is a fixed part of
+       iref) is left, because only a unit current that follows 1/R_b without a temperature term
+       would remove it.
+     - rows ``step_crossings_min`` and ``step_crossings_max`` of signoff/lipcom_crossings.toml
+       (ff_cold_high and ss_hot_high, 5 samples, vth 0.75 and 1.0 V); the step over mismatch at
+       ss_passives_low and ff_passives_high in ``make crossings``
+   * - 34
+     - At ff_passives_high (ff, 1.08 V, 85 C, high-value passives) the stage-2 pair has 24 to 27 mV
+       of Vds - Vdsat against the project's 30 mV.
+     - minor
+     - The stage-2 level shift went from 6.3 to 4.2 kOhm. The worst point is now the stage-1
+       pair at vth 1.0 V.
+     - headroom bench at the four crossings in ``make crossings``, recorded in doc/crossings.md
+   * - 35
+     - The model row at tt fell from 0.399 to 0.449 mV when the DAC and the bias were drawn, with
+       the cause untraced.
+     - serious
+     - See case 27.
+     - project row ``model_corners`` at slow_cold and fast_hot besides the locked row at tt
+   * - 36
+     - The stretch row on the residual (3 sigma at most 1.0 mV) misses on two draws that CI never
+       ran, 1.01 and 1.10 mV on 10 samples.
+     - minor (stretch)
+     - Open. Half a step is 0.36 to 0.46 mV, and the rest is the difference between the
+       trim-mode and the normal-mode offset.
+     - stretch row ``residual_sigma`` on 20 samples; open
+   * - 37
+     - The drawn DAC is 320 by 216 um at about 4.5 % gate density, wider than a 200 um channel
+       column of the array.
+     - serious (for the array's tile)
+     - Open. The segmented DAC of case 33 is 318.5 by 214.4 um and still needs a compact redraw
+       before the channel tile is drawn.
+     - none yet
