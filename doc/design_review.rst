@@ -8,6 +8,7 @@ from a second reading of the plan and were checked with the first-cut circuit. C
 come from a reading of the first cut and of its clean-clone sign-off run, block by block. Cases
 21 to 28 come from a reading of the second landing, with more mismatch draws, 100-sample offset
 runs in both views, the DAC's operating points at 1.08 V and pulses near the application limit.
+Case 35 comes from a reading of the landing with every leaf drawn.
 
 .. list-table::
    :header-rows: 1
@@ -227,12 +228,24 @@ runs in both views, the DAC's operating points at 1.08 V and pulses near the app
      - The model holds 0.40 mV at tt but 0.70 mV at slow_cold, and has no change of the step with
        vth and none of the hysteresis with the trim level.
      - minor
-     - Not mended yet. The model bench runs at tt in CI, as the specification's row asks, and the
-       two terms are missing from rtl/lipcom_model.sv.
-     - none yet
+     - The model scales its hysteresis by a table over the trim levels, and its level tables have
+       rows at five thresholds, interpolated in vth. The model bench runs at tt, slow_cold and
+       fast_hot. See case 35 for the trace.
+     - locked row ``model`` at tt and project row ``model_corners`` at slow_cold and fast_hot
    * - 28
      - CI took 27 min 48 s before three more leaves were extracted.
      - serious
      - The trim bench sweeps coarse to fine about the expected trip points (46 s a sample at tt,
        from 72 s), and the step bench sweeps 1 mV about each expected balance point.
      - clean-clone ``.ci/run``: 23 min 40 s on 8 cores (913edd1)
+   * - 35
+     - The model row rose from 0.399 to 0.449 mV at tt when the DAC and the bias were drawn, with
+       the cause untraced, while case 27 was still open.
+     - serious
+     - Every check point's error is printed. The worst sat at vth 0.78 V, level +31, down trip, at
+       every corner, where the step at 0.78 V exceeds that of the 0.875 V table (1.3 to 1.6 % on
+       5034f48, 0.7 to 0.9 % on d0c252a) and the hysteresis at full scale exceeds the DAC-off one
+       (2 % at tt, 5.6 % at slow_cold). Both terms are now in the model, fitted from stage-2
+       sweeps against stage 3's switching levels.
+       ``signoff sim`` gives 0.025, 0.032 and 0.034 mV at tt, slow_cold and fast_hot.
+     - rows ``model`` and ``model_corners``

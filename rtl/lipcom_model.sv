@@ -3,7 +3,9 @@
 // Real-number model of the LIPCOM analog top, for the search's testbench and for long records.
 // The comparator trips down at vth + offset + shift - hysteresis and up at the same centre plus
 // hysteresis, which is half the distance between the trip points. Shift is the input step table of
-// the 64 trim levels, so a trial word with half off lands between its two neighbouring levels. The
+// the 64 trim levels, taken at a few thresholds because the step moves with vth, and a trial word
+// with half off lands between its two neighbouring levels. The hysteresis with the DAC off is scaled
+// by a second table over the levels, since the trim imbalance lowers the first-stage gain. The
 // output follows the decision after a delay that falls with the overdrive reached, and a seeded
 // Gaussian noise is added to the input (+model_noise_off leaves it out, for static trip points).
 // Every figure comes from a parameter file written by the model bench from transistor runs.
@@ -23,6 +25,7 @@ module lipcom_model #(
 
     localparam int MAX_POINTS = 16;
     localparam int LEVELS     = 64;
+    localparam int MAX_ROWS   = 8;
 
     // Parameters of the corner
     // Tables against vth and against overdrive, one row each
@@ -33,11 +36,17 @@ module lipcom_model #(
     localparam int DELAY_DOWN = 4;
     localparam int DELAY_UP   = 5;
 
+    // Level tables, one row a threshold
+    localparam int SHIFT = 0;
+    localparam int SCALE = 1;
+
     real curve [6][MAX_POINTS];
     int  vth_points;
     int  overdrive_points;
     real trim_mode_mv;
-    real shift_table [LEVELS];
+    int  level_points;
+    real level_vth [MAX_ROWS];
+    real level_table [2][MAX_ROWS][LEVELS];
     real trim_delay_ns;
     real noise_mv;
     real noise_interval_ns;
@@ -66,12 +75,24 @@ module lipcom_model #(
             end
     endtask
 
-    task automatic read_count(input int file, input string key, output int count);
+    task automatic read_count(input int file, input string key, input int most, output int count);
         expect_key(file, key);
-        if ($fscanf(file, "%d", count) != 1 || count < 1 || count > MAX_POINTS) begin
+        if ($fscanf(file, "%d", count) != 1 || count < 1 || count > most) begin
             $display("lipcom_model: %s: bad %s", path, key);
             $fatal(1);
         end
+    endtask
+
+    task automatic read_levels(input int file, input string key, input int quantity, input int row);
+        real value;
+        expect_key(file, key);
+        for (int i = 0; i < LEVELS; i++)
+            if ($fscanf(file, "%f", value) == 1)
+                level_table[quantity][row][i] = value;
+            else begin
+                $display("lipcom_model: %s: %s has fewer than %0d values", path, key, LEVELS);
+                $fatal(1);
+            end
     endtask
 
     task automatic read_value(input int file, input string key, output real value);
@@ -94,18 +115,23 @@ module lipcom_model #(
             $display("lipcom_model: cannot open %s", path);
             $fatal(1);
         end
-        read_count(file, "vth_points", vth_points);
+        read_count(file, "vth_points", MAX_POINTS, vth_points);
         read_values(file, "vth_v", vth_points, VTH);
         read_values(file, "offset_mv", vth_points, OFFSET);
         read_values(file, "hysteresis_mv", vth_points, HYSTERESIS);
         read_value(file, "trim_mode_mv", trim_mode_mv);
-        expect_key(file, "shift_mv");
-        for (int i = 0; i < LEVELS; i++)
-            if ($fscanf(file, "%f", shift_table[i]) != 1) begin
-                $display("lipcom_model: %s: shift_mv has fewer than 64 values", path);
+        read_count(file, "level_points", MAX_ROWS, level_points);
+        expect_key(file, "level_vth_v");
+        for (int row = 0; row < level_points; row++)
+            if ($fscanf(file, "%f", level_vth[row]) != 1) begin
+                $display("lipcom_model: %s: level_vth_v has fewer than %0d values", path, level_points);
                 $fatal(1);
             end
-        read_count(file, "overdrive_points", overdrive_points);
+        for (int row = 0; row < level_points; row++)
+            read_levels(file, "shift_mv", SHIFT, row);
+        for (int row = 0; row < level_points; row++)
+            read_levels(file, "hysteresis_scale", SCALE, row);
+        read_count(file, "overdrive_points", MAX_POINTS, overdrive_points);
         read_values(file, "overdrive_mv", overdrive_points, OVERDRIVE);
         read_values(file, "delay_down_ns", overdrive_points, DELAY_DOWN);
         read_values(file, "delay_up_ns", overdrive_points, DELAY_UP);
@@ -128,21 +154,46 @@ module lipcom_model #(
         return curve[ys][count - 1];
     endfunction
 
-    // Trim shift in mV for a DAC of (mag + half/2) units on the side that sgn selects.
-    // Table index i holds level i - 31.5, so a whole number of units lies midway between two
-    // levels. The DAC off is the table's zero, not the mid-point of levels -1/2 and +1/2.
-    function automatic real trim_shift(input logic sign, input logic [4:0] magnitude, input logic half_on);
-        real units;
+    // One row of a level table at a DAC of `units` on the side of its sign.
+    // Index i holds level i - 31.5, so a whole number of units lies midway between two levels.
+    function automatic real level_row(input int quantity, input int row, input real units);
         real index;
         int  below;
-        units = (sign ? 1.0 : -1.0) * (real'(magnitude) + (half_on ? 0.5 : 0.0));
-        if (units == 0.0)
-            return 0.0;
         index = units + 31.5;
+        if (index <= 0.0)
+            return level_table[quantity][row][0];
         if (index >= LEVELS - 1)
-            return shift_table[LEVELS - 1];
+            return level_table[quantity][row][LEVELS - 1];
         below = int'($floor(index));
-        return shift_table[below] + (shift_table[below + 1] - shift_table[below]) * (index - below);
+        return level_table[quantity][row][below]
+               + (level_table[quantity][row][below + 1] - level_table[quantity][row][below]) * (index - below);
+    endfunction
+
+    // Level table at the threshold, linear between its rows and held flat beyond them
+    function automatic real level_value(input int quantity, input real units, input real threshold);
+        if (level_points == 1 || threshold <= level_vth[0])
+            return level_row(quantity, 0, units);
+        for (int row = 1; row < level_points; row++)
+            if (threshold <= level_vth[row])
+                return level_row(quantity, row - 1, units)
+                       + (level_row(quantity, row, units) - level_row(quantity, row - 1, units))
+                       * (threshold - level_vth[row - 1]) / (level_vth[row] - level_vth[row - 1]);
+        return level_row(quantity, level_points - 1, units);
+    endfunction
+
+    // DAC current in units, (mag + half/2) on the side that sgn selects
+    function automatic real dac_units(input logic sign, input logic [4:0] magnitude, input logic half_on);
+        return (sign ? 1.0 : -1.0) * (real'(magnitude) + (half_on ? 0.5 : 0.0));
+    endfunction
+
+    // Trim shift in mV. The DAC off is the table's zero, not the mid-point of levels -1/2 and +1/2.
+    function automatic real trim_shift(input real units, input real threshold);
+        return units == 0.0 ? 0.0 : level_value(SHIFT, units, threshold);
+    endfunction
+
+    // Hysteresis over the one with the DAC off
+    function automatic real hysteresis_scale(input real units, input real threshold);
+        return units == 0.0 ? 1.0 : level_value(SCALE, units, threshold);
     endfunction
 
     // Input noise
@@ -167,15 +218,17 @@ module lipcom_model #(
 
     always @(in, vth, noise_v, trim_en, sgn, mag, half, loaded) begin
         real seen;
+        real units;
         real width;
         real beyond;
         logic next;
         if (loaded) begin
             seen   = (trim_en ? vth : in) + noise_v;
+            units  = dac_units(sgn, mag, half);
             centre = vth + 1e-3 * (lookup(vth, VTH, OFFSET, vth_points)
-                                   + trim_shift(sgn, mag, half)
+                                   + trim_shift(units, vth)
                                    + (trim_en ? trim_mode_mv : 0.0));
-            width  = trim_en ? 0.0 : 1e-3 * lookup(vth, VTH, HYSTERESIS, vth_points);
+            width  = trim_en ? 0.0 : 1e-3 * lookup(vth, VTH, HYSTERESIS, vth_points) * hysteresis_scale(units, vth);
 
             next = decided;
             if (!decided && seen < centre - width)

@@ -143,7 +143,7 @@ def model_parameters(run, corner):
 def delay(run, target):
     figure, axis = axes("Delay from in crossing the trip point to trig, extracted core (model bench)", "overdrive (mV)", "delay (ns)")
     for corner in CORNERS:
-        # sign-off runs the model bench at tt; a run that also has the extreme corners shows them
+        # sign-off runs the model bench at every corner; a run without one leaves it out
         if corner != "tt" and not (run / "spec" / "model" / corner).is_dir():
             print(f"datasheet: no model run at {corner}, delay plot without it")
             continue

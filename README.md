@@ -69,8 +69,12 @@ curves.
 | input-referred noise from .noise (stretch) | at most 0.3 mV | 0.191 mV | fast_hot | extracted | met |
 | core delay, signoff/lipcom_core.toml | at most 25 ns | 20.67 ns | slow_cold | extracted core, lipcom_core.toml | met |
 
-The model row has little margin left (0.449 of 0.5 mV, against 0.399 mV with the binary DAC and
-only the core drawn). Where the larger difference comes from has not been traced.
+The model row's 0.449 mV in that run came from two terms that the model did not have then, the
+change of the trim step with vth and that of the hysteresis with the trim level (Design failures,
+"Model error at large trim levels"). The model now carries both. On the netlists of d0c252a,
+`signoff sim` runs of the model bench give 0.025 mV at tt, 0.032 mV at slow_cold and 0.034 mV at
+fast_hot, and the project row model_corners holds the model within 0.5 mV at the two extreme corners.
+These are single-bench runs, not a clean-clone CI run.
 
 Rows of the project's own, from the same run:
 
@@ -101,14 +105,15 @@ caught:
 | a dummy's gate on a signal net | layout | LVS |
 | the trial bit kept in the registered word on an abort | logic | row logic_bench |
 
-The model bench fits the model's parameter file from the extracted transistors at tt (DAC-off trip
-points at five thresholds, the 64 levels, the trim-mode offset, delay at four overdrives, the
-output stretch and the noise from .noise) and compares the model with the transistors at
-thresholds of 0.78 and 0.97 V and five words with half off, none of them used for the fit. Its
-S-curve scan with the model's noise on returns 0.187 mV of noise and 0.000 mV of offset, where the
-model was given 0.189 mV and 0 mV. The model has no change of the trim step with the threshold and
-none of the hysteresis with the trim level, and it was not compared at slow_cold and fast_hot in
-this run.
+The model bench fits the model's parameter file from the extracted transistors at its corner
+(DAC-off trip points at five thresholds, the trip-centre shift and hysteresis of all 64 levels at
+0.875 V and of four levels at the other thresholds, the trim-mode offset, delay at four
+overdrives, the output stretch and the noise from .noise) and compares the model with the
+transistors at thresholds of 0.78 and 0.97 V and five words with half off, none of them used for
+the fit. It runs at tt for the specification's row and at slow_cold and fast_hot for the project
+row model_corners, and takes 257 to 293 CPU seconds a corner. Its S-curve scan with the model's
+noise on returns 0.187 mV of noise and 0.000 mV of offset, where the model was given 0.189 mV and
+0 mV.
 
 The search (rtl/lipcom_trim.sv) goes through the stock OpenROAD flow at 40 MHz in 252 standard
 cells (3,671 um2 of cells) on a die of 15,942 um2 with a core of 7,887 um2. The violation count
@@ -220,8 +225,9 @@ and `signoff`, the sign-off command installed on the machine. Only a last line o
 from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 Every bench runs ngspice's KLU solver, which takes the extracted leaves two to three times faster
-than the default, except the noise bench and the model bench, which run .noise and keep the
-default solver because .noise gives wrong results under KLU.
+than the default, except the noise bench and the model bench's noise run, which keep the default
+solver because .noise gives wrong results under KLU. The model bench starts that run as a second
+ngspice, since a loaded circuit cannot change its solver.
 
 The whole-circuit bench clocks the search with an XSPICE digital oscillator (d_osc) rather than an
 analog source through a resistor. The clock reaches only the logic, never an analog node, and an

@@ -101,9 +101,11 @@ only), and the kit's standard cells are their schematics.
 
 The noise figures are estimates: ngspice has no periodic noise analysis and its devices are
 silent in transient, so both come from .noise at the stage-2 output referred to the input. The
-specification compares the model at tt only, where it is within its 0.5 mV. The model's parameter
-file has no change of the trim step with vth and none of the hysteresis with the trim level, and
-it was not compared at slow_cold and fast_hot in this run.
+specification compares the model at tt only, where it is within its 0.5 mV. In this run the
+model's parameter file had no change of the trim step with vth and none of the hysteresis with the
+trim level. The model now carries both, and single `signoff sim` runs of the model bench on the
+netlists of d0c252a give 0.025 mV at tt, 0.032 mV at slow_cold and 0.034 mV at fast_hot. The
+project row model_corners holds the model within 0.5 mV at slow_cold and fast_hot.
 
 The offset sigma before trim in the sign-off run is 1.75 mV from 20 samples at tt, which carries a
 standard error of about 16 %. `make sigma` gives the figure from 100 samples a view:

@@ -351,3 +351,49 @@ it. Fix: pin points on the 5 nm grid (A at 0.47 um).
 wrong labels, and found no pulse run once the pulse folders carried the recovery in their names.
 Cause: both plots matched run folders by corner alone. Fix: the trim-level plot skips sample
 folders and the pulse plot reads the 20 ns runs.
+
+## Model error at large trim levels
+The model row rose to 0.449 mV at tt on the netlists of 5034f48, and the same bench gave 0.701 mV
+at slow_cold. The model bench was run at each corner with `signoff sim`, and the error of every
+check point, which the bench now writes to its model_trips.txt and its log, gives this trace:
+
+| Netlists | Corner | Worst | Where | From the centre | From the hysteresis |
+|---|---|---|---|---|---|
+| 5034f48 | tt | 0.449 mV | vth 0.78 V, level +31, down trip | 0.325 mV | 0.124 mV |
+| 5034f48 | slow_cold | 0.701 mV | vth 0.78 V, level +31, down trip | 0.425 mV | 0.276 mV |
+| d0c252a | tt | 0.301 mV | vth 0.78 V, level +31, down trip | 0.175 mV | 0.126 mV |
+| d0c252a | slow_cold | 0.451 mV | vth 0.78 V, level +31, down trip | 0.200 mV | 0.251 mV |
+| d0c252a | fast_hot | 0.251 mV | vth 0.78 V, level +31, down trip | 0.200 mV | 0.051 mV |
+
+The words of levels -27 and +31 carried the error at both check thresholds, while levels +4 and -9
+stayed within 0.1 mV. Two terms that the model left out add up on that down trip. The trim step
+grows as vth falls, because the stage-1 tail mirror loses current as its drain follows vth down and
+the pair's gm follows the tail current. The step table was taken at 0.875 V only, and its step fell
+1.3 to 1.6 % short of the step at 0.78 V on 5034f48, and 0.7 to 0.9 % on d0c252a, whose longer tail
+mirror about halved that term. The input hysteresis also grows towards full scale, because the trim
+imbalance of the stage-1 pair lowers its gm and so A1. At level 31.5 it is 2.1 % above the DAC-off
+hysteresis at tt, 5.6 % at slow_cold and up to 1.1 % at fast_hot, and the model used the DAC-off
+figure at every level. The half-off interpolation was not a cause, since level +4 sits at the carry
+of bit 2 and was within 0.05 mV, and neither was DAC settling or the bench's probe source, since
+every trip point comes from DC sweeps. Runs of the netlists from before the DAC and the bias were
+drawn (0.399 mV) were not made.
+
+Fix: the model now scales the DAC-off hysteresis by a table over the levels, and both level tables
+have rows at the five fit thresholds, interpolated in vth. The bench takes all 64 levels at 0.875 V
+and levels -31.5, -15.5, +15.5 and +31.5 at the other thresholds, whose difference from the 0.875 V
+row is spread linearly over the levels. Each level comes from one DC sweep of the stage-2 output,
+which does not depend on the latch. Stage 3 switches where that output reaches its own trip levels,
+and the DAC-off trip sweeps give those levels at each threshold. At tt this put the trip points of
+five words within 0.03 mV of latch sweeps, which take three to six times as long. A first try
+scaled the hysteresis by the stage-1 gain at each balance point, and it gave 3.1 % at full scale
+against the 2.1 % of the trip points, because these lie 6 mV from the balance point on a curved
+transfer.
+
+With both terms the model bench gives 0.025 mV at tt, 0.032 mV at slow_cold and 0.034 mV at fast_hot
+on d0c252a, which is the resolution of the 0.05 mV sweep steps. The bench also got cheaper, from 381
+to 404 CPU seconds a corner to 257 (tt), 293 (slow_cold) and 273 s (fast_hot). It runs under KLU,
+with its .noise in a second ngspice under the default solver. Its trip-point sweeps start 1 mV
+outside the expected band instead of 2.5 mV, with a wider sweep if a trip point lies outside, and
+the stretch and trim-delay transients last 0.5 us instead of 1 us. The project row model_corners
+holds the model within 0.5 mV at slow_cold and fast_hot, and it has not been through a clean-clone
+CI run yet.
