@@ -229,9 +229,10 @@ headroom bench run at the crossings of the ranges and another draw of the trim r
      - The model holds 0.40 mV at tt but 0.70 mV at slow_cold, and has no change of the step with
        vth and none of the hysteresis with the trim level.
      - minor
-     - Not mended yet. The model bench runs at tt in CI, as the specification's row asks, and the
-       two terms are missing from rtl/lipcom_model.sv.
-     - none yet
+     - The model scales its hysteresis by a table over the trim levels, and its level tables have
+       rows at five thresholds, interpolated in vth. The model bench runs at tt, slow_cold and
+       fast_hot. See case 35 for the trace.
+     - locked row ``model`` at tt and project row ``model_corners`` at slow_cold and fast_hot
    * - 28
      - CI took 27 min 48 s before three more leaves were extracted.
      - serious
@@ -260,11 +261,16 @@ headroom bench run at the crossings of the ranges and another draw of the trim r
        pair at vth 1.0 V.
      - headroom bench at the four crossings in ``make crossings``, recorded in doc/crossings.md
    * - 35
-     - The model row at tt fell from 0.399 to 0.449 mV when the DAC and the bias were drawn, with
-       the cause untraced.
+     - The model row rose from 0.399 to 0.449 mV at tt when the DAC and the bias were drawn, with
+       the cause untraced, while case 27 was still open.
      - serious
-     - See case 27.
-     - project row ``model_corners`` at slow_cold and fast_hot besides the locked row at tt
+     - Every check point's error is printed. The worst sat at vth 0.78 V, level +31, down trip, at
+       every corner, where the step at 0.78 V exceeds that of the 0.875 V table (1.3 to 1.6 % on
+       5034f48, 0.7 to 0.9 % on d0c252a) and the hysteresis at full scale exceeds the DAC-off one
+       (2 % at tt, 5.6 % at slow_cold). Both terms are now in the model, fitted from stage-2
+       sweeps against stage 3's switching levels.
+       ``signoff sim`` gives 0.025, 0.032 and 0.034 mV at tt, slow_cold and fast_hot.
+     - rows ``model`` and ``model_corners``
    * - 36
      - The stretch row on the residual (3 sigma at most 1.0 mV) misses on two draws that CI never
        ran, 1.01 and 1.10 mV on 10 samples.
