@@ -175,7 +175,7 @@ of the leaves (layout/render.py) into doc/.
 | Command | What it does |
 |---|---|
 | `make` | compiles the search for d_cosim and runs the whole circuit at the typical corner: power-up, reset, the trim search, then pulses on the input; prints the trim word found and the error count |
-| `make check` | builds everything from source (the search and the four leaf layouts), measures LU.b and the wide-metal spacing on every leaf, runs the measurement tests, runs `signoff run` on every configuration in `signoff/` (which also runs the model, logic and flow benches), then prints `signoff/pending` |
+| `make check` | builds everything from source (the search and the four leaf layouts), measures LU.b and the wide-metal spacing on every leaf, runs the measurement tests, runs `signoff run` on every configuration in `signoff/` (lipcom, lipcom_core and lipcom_crossings, which also run the model, logic and flow benches), then prints `signoff/pending` |
 
 `make layout` and `make rules` run the layout steps alone. `make model` runs the model bench at tt
 and leaves the parameter file at build/model/lipcom_model.txt, where rtl/lipcom_model.sv looks for
