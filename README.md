@@ -23,8 +23,10 @@ hysteresis. The stage-1 pair runs in moderate inversion, so it carries the full-
 imbalance without losing gain and stays saturated at the top of the input range; stage 2 and the
 stage-3 pair run in weak inversion. The stage tails come from a self-biased constant-gm core whose
 devices run at the stage-1 pair's current per square, so the pair's gm follows 1/R_b and every
-gain is close to a ratio of rppd resistors. The DAC unit is
-a fixed fraction of iref, so one trim step (I_unit/gm1) moves only with the rppd sheet. Bit 0 of
+gain is close to a ratio of rppd resistors. The stage-1 tail mirror is long (W/L 2/16) so that
+its diode sits in the middle of the tail node's range over vth, and the pair's current stays
+within 2.5 % of its share of the core current. The DAC unit is
+a fixed fraction of iref, so one trim step (I_unit/gm1) moves mainly with the rppd sheet. Bit 0 of
 the magnitude is one unit, and bits 1 to 4 are decoded into 15 thermometer segments of 2 units
 (segment k is on when mag[4:1] >= k). The worst carry then swaps one segment for the bit-0 unit, 2
 units against 1, which keeps the step inside its window over unit mismatch at the crossings of the
@@ -35,66 +37,77 @@ and is a majority vote over the last 127 of them.
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` of commit 913edd1 (`make check`, which
-runs `signoff run` on signoff/lipcom.toml and signoff/lipcom_core.toml). Both configurations ended
-SIGNOFF PASS, and the run took 23 min 40 s on 8 cores. Earlier clean-clone runs of c63f900 (26 min
-41 s) and of dfb0b59 (21 min 26 s, with the step over mismatch at two of the four corner and
-threshold pairs and no 30 ns pulses) gave the same worst figures. All four leaves are the extracted layout
-(capacitance only) in every figure. Only the kit's standard cells (the DAC's inverters and decoder
-gates, the read-back inverter and the benches' word buffers) stay schematic, which is why signoff
-calls the figures "met on the schematic". Each row is the worst value over tt, slow_cold and
-fast_hot and the supplies and thresholds that the row names. The trim rows take 20 mismatch
-samples at each corner. doc/datasheet.md gives the same run as min, typical and max, with its
-curves.
+Every figure below comes from one clean-clone `.ci/run` of commit fdf3a94 with an empty HOME
+(`make check`, which runs `signoff run` on signoff/lipcom.toml, signoff/lipcom_core.toml and
+signoff/lipcom_crossings.toml). Every configuration ended SIGNOFF PASS, and the run took 31 min
+55 s on 8 cores. In that commit the crossing rows ran at ff_cold_high only, because a sample row
+without a corner list runs at the first corner alone; the rows now name both crossings, and their
+figures come from `signoff run signoff/lipcom_crossings.toml` on commit 258223f. All four leaves
+are the extracted layout (capacitance only) in every figure. Only the kit's standard cells (the
+DAC's inverters and decoder gates, the read-back inverter and the benches' word buffers) stay
+schematic, which is why signoff calls the figures "met on the schematic". Each row is the worst
+value over tt, slow_cold and fast_hot and the supplies and thresholds that the row names. The trim
+rows take 20 mismatch samples at each corner. doc/datasheet.md gives the same run as min, typical
+and max, with its curves.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| delay at 30 mV overdrive, 1.0 V common mode, into 200 fF | at most 25 ns | 20.72 ns | slow_cold, 1.08 V | extracted | met |
-| hysteresis, vth 0.75 and 1.0 V, 1.08 to 1.32 V | 4 to 9 mV | 4.82 mV (greatest 8.11 mV) | slow_cold, 1.32 V, vth 1.0 V | extracted | met |
+| delay at 30 mV overdrive, 1.0 V common mode, into 200 fF | at most 25 ns | 21.93 ns | slow_cold, 1.08 V | extracted | met |
+| hysteresis, vth 0.75 and 1.0 V, 1.08 to 1.32 V | 4 to 9 mV | 4.76 mV (greatest 8.04 mV) | slow_cold, 1.32 V, vth 0.75 V | extracted | met |
 | trigger errors at 30 mV overdrive over the threshold range | 0 | 0 | every corner | extracted | met |
-| offset after trim | at most 1.0 mV | 0.58 mV | slow_cold, sample 13 | extracted | met |
-| trim range | at least 20 mV | 22.3 mV | fast_hot, sample 18 | extracted | met |
-| power with full-scale trim | at most 140 uW | 69.3 uW | tt | extracted | met |
-| model trip points against the transistors | within 0.5 mV | 0.449 mV | tt | model against extracted | met |
-| smallest trim step | at least 0.65 mV | 0.723 mV | fast_hot, vth 1.0 V | extracted | met |
-| largest trim step | at most 1.0 mV | 0.903 mV | slow_cold, vth 0.75 V | extracted | met |
+| offset after trim | at most 1.0 mV | 0.64 mV | fast_hot, sample 12 | extracted | met |
+| trim range | at least 20 mV | 22.96 mV | fast_hot, sample 10 | extracted | met |
+| power with full-scale trim | at most 140 uW | 69.8 uW | tt | extracted | met |
+| model trip points against the transistors | within 0.5 mV | 0.025 mV | tt | model against extracted | met |
+| smallest trim step | at least 0.65 mV | 0.737 mV | fast_hot, vth 1.0 V | extracted | met |
+| largest trim step | at most 1.0 mV | 0.900 mV | slow_cold, vth 0.75 V | extracted | met |
 | chatter, toggles with +-3 mV noise inside the band | 0 | 0 | every corner | extracted | met |
-| start-up settling, 1 and 100 us ramps and from zero current | at most 20 us | 4.80 us | slow_cold, 100 us ramp | extracted | met |
+| start-up settling, 1 and 100 us ramps and from zero current | at most 20 us | 4.96 us | slow_cold, 100 us ramp | extracted | met |
 | whole circuit with the search in the loop | 0 errors | 0 | every corner | extracted | met |
 | logic bench of the search, failed checks (RTL) | 0 | 0 of 3953 | 164 runs | RTL | met |
 | outputs unknown after reset (RTL) | 0 | 0 | | RTL | met |
 | routing and DRC violations of the search in the OpenROAD flow | 0 | 0 | | routed search (flow) | met |
 | setup slack at 40 MHz, slow and fast, 5 % derate | at least 0 | 13.39 ns | | routed search (flow) | met |
 | hold slack, slow and fast, 5 % derate | at least 0 | 0.096 ns | | routed search (flow) | met |
-| offset sigma before trim (stretch) | at most 3 mV | 1.75 mV (20 samples) | tt | extracted | met |
-| input-referred noise from .noise (stretch) | at most 0.3 mV | 0.191 mV | fast_hot | extracted | met |
-| core delay, signoff/lipcom_core.toml | at most 25 ns | 20.67 ns | slow_cold | extracted core, lipcom_core.toml | met |
+| offset sigma before trim (stretch) | at most 3 mV | 2.62 mV (20 samples) | tt | extracted | met |
+| input-referred noise from .noise (stretch) | at most 0.3 mV | 0.189 mV | fast_hot | extracted | met |
+| core delay, signoff/lipcom_core.toml | at most 25 ns | 21.89 ns | slow_cold | extracted core, lipcom_core.toml | met |
 
-The model row's 0.449 mV in that run came from two terms that the model did not have then, the
-change of the trim step with vth and that of the hysteresis with the trim level (Design failures,
-"Model error at large trim levels"). The model now carries both. On the netlists of d0c252a,
-`signoff sim` runs of the model bench give 0.025 mV at tt, 0.032 mV at slow_cold and 0.034 mV at
-fast_hot, and the project row model_corners holds the model within 0.5 mV at the two extreme corners.
-These are single-bench runs, not a clean-clone CI run.
+The model row fell from 0.449 mV in the last landing to 0.025 mV, because the model now carries
+the change of the trim step with vth and that of the hysteresis with the trim level (Design
+failures, "Model error at large trim levels"). The offset sigma of 2.62 mV is a new draw of the
+same 20 seeds, since the redrawn core and DAC renumber the extracted devices. `make sigma` was not
+run again on these netlists.
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
+| model trip points at the extreme corners | within 0.5 mV | 0.034 mV | fast_hot (0.032 mV at slow_cold) | model against extracted |
 | late trim decisions | 0 | 0 | every corner and sample | extracted |
-| headroom, smallest Vds - Vdsat of the pairs, tail mirrors, DAC units, reference legs and bias mirror legs | at least 30 mV | 35.4 mV | fast_hot, 1.08 V, vth 1.0 V | extracted |
-| hysteresis of every mismatch sample | 4 to 9 mV | 4.47 to 8.68 mV | slow_cold and fast_hot | extracted |
-| loop gain of the constant-gm core | at most 0.75 | 0.512 | fast_hot | extracted |
-| DAC reference (vbu) settled after power-up | at most 14.7 us | 7.75 us | tt, 1 us ramp | extracted |
-| smallest trim step over 5 mismatch samples, slow_cold and fast_hot, vth 0.75 and 1.0 V | at least 0.65 mV | 0.688 mV | fast_hot, vth 1.0 V, sample 3 | extracted |
-| largest trim step over 5 mismatch samples, slow_cold and fast_hot, vth 0.75 and 1.0 V | at most 1.0 mV | 0.946 mV | slow_cold, vth 0.75 V, sample 4 | extracted |
+| headroom, smallest Vds - Vdsat of the pairs, tail mirrors, DAC units, reference legs and bias mirror legs | at least 30 mV | 38.6 mV | fast_hot, 1.08 V, vth 1.0 V | extracted |
+| hysteresis of every mismatch sample | 4 to 9 mV | 4.43 to 8.43 mV | slow_cold and fast_hot | extracted |
+| loop gain of the constant-gm core | at most 0.75 | 0.513 | fast_hot | extracted |
+| DAC reference (vbu) settled after power-up | at most 14.7 us | 7.73 us | fast_hot, 1 us ramp | extracted |
+| smallest trim step over 5 mismatch samples, slow_cold and fast_hot, vth 0.75 and 1.0 V | at least 0.65 mV | 0.723 mV | fast_hot, vth 1.0 V, sample 2 | extracted |
+| largest trim step over 5 mismatch samples, slow_cold and fast_hot, vth 0.75 and 1.0 V | at most 1.0 mV | 0.972 mV | slow_cold, vth 0.75 V, sample 4 | extracted |
+| smallest trim step over 5 mismatch samples, ff_cold_high and ss_hot_high (1.32 V), vth 0.75 and 1.0 V | at least 0.65 mV | 0.667 mV | ff_cold_high, vth 1.0 V, sample 2 | extracted |
+| largest trim step over 5 mismatch samples, ff_cold_high and ss_hot_high (1.32 V), vth 0.75 and 1.0 V | at most 1.0 mV | 0.972 mV | ss_hot_high, vth 0.75 V, sample 4 | extracted |
 | whole circuit with three mismatch samples at tt | 0 errors | 0 | | extracted |
 | photomultiplier pulses, 10 to 250 mV deep, 20, 30 and 50 ns recovery, vth 20 mV below the baseline | 0 errors | 0 | every corner | extracted |
-| smallest clean pulse past vth (stretch) | at most 30 mV | 26 mV (16 to 23 mV at 30 and 50 ns) | 20 ns recovery, every corner | extracted |
-| signed residual after trim, mean plus and minus 3 sigma (stretch) | within 1.0 mV | -0.92 to 0.82 mV | slow_cold | extracted |
+| smallest clean pulse past vth (stretch) | at most 30 mV | 30 mV (16 to 23 mV at 30 and 50 ns) | slow_cold, 20 ns recovery | extracted |
+| signed residual after trim, mean plus and minus 3 sigma (stretch) | within 1.0 mV | -0.98 to 0.84 mV | fast_hot | extracted |
 
-The same run gives LVS matched and zero DRC errors for all four leaves: the core (15,498 um2), the
-DAC (69,119 um2), the bias (28,782 um2) and the output gate (1,042 um2). Our own measurement of
+The trim step now keeps about 2.5 % of its window at each end over the seven corners and the
+mismatch samples, where the last landing went below 0.65 mV at ff_cold_high. Three changes got it
+there: the stage-1 tail mirror at W/L 2/16, which holds the pair's current to its share of the core
+current within 2.5 % over vth, the DAC's magnitude bits 1 to 4 as 15 thermometer segments of 2
+units, so that the worst carry compares 2 units with 1, and R_b trimmed to centre the step. The
+rppd corner still moves the step by a factor of 1.24 between the crossings, since the unit
+current is a fixed part of iref while gm1 follows 1/R_b. doc/crossings.md has the other crossings.
+
+The same run gives LVS matched and zero DRC errors for all four leaves: the core (19,838 um2), the
+DAC (68,275 um2), the bias (28,782 um2) and the output gate (1,042 um2). Our own measurement of
 LU.b and of the wide-metal spacing finds no violation on any leaf. The five planted faults are
 caught:
 
@@ -112,9 +125,9 @@ The model bench fits the model's parameter file from the extracted transistors a
 overdrives, the output stretch and the noise from .noise) and compares the model with the
 transistors at thresholds of 0.78 and 0.97 V and five words with half off, none of them used for
 the fit. It runs at tt for the specification's row and at slow_cold and fast_hot for the project
-row model_corners, and takes 257 to 293 CPU seconds a corner. Its S-curve scan with the model's
-noise on returns 0.187 mV of noise and 0.000 mV of offset, where the model was given 0.189 mV and
-0 mV.
+row model_corners, and took 323 to 402 CPU seconds a corner in the CI run. Its S-curve scan with
+the model's noise on returns 0.183 mV of noise and 0.002 mV of offset at tt, where the model was
+given 0.185 mV and 0 mV.
 
 The search (rtl/lipcom_trim.sv) goes through the stock OpenROAD flow at 40 MHz in 252 standard
 cells (3,671 um2 of cells) on a die of 15,942 um2 with a core of 7,887 um2. The violation count
@@ -127,8 +140,8 @@ the same way (`--no_density`). The flow's own `make lvs` fails as installed and 
 search has no LVS of its own.
 
 The signed residual after trim splits into the trim-mode offset that the search leaves (within
-half a step, at most 0.42 mV) and the difference between the trim-mode and normal-mode offsets,
-which has a sigma of 0.17 to 0.19 mV over the samples of each corner. The trim bench prints both
+half a step, at most 0.37 mV) and the difference between the trim-mode and normal-mode offsets,
+which has a sigma of 0.16 to 0.18 mV over the samples of each corner. The trim bench prints both
 for every sample (`trim_mode_mv`, `mode_difference_mv`).
 
 The noise figure is an estimate from .noise (ngspice has no periodic noise analysis and its
@@ -142,10 +155,10 @@ The 20-sample sigma of the offset row is a small draw. `make sigma` runs 100 sam
 extracted and the schematic view and prints each sigma with its 95 % interval; doc/datasheet.md
 records its last run and doc/failures.md the earlier draws.
 
-Everything that is not met yet stands in `signoff/pending` with its figure and reason (the list
-is empty at this commit), and `doc/failures.md` keeps the design failures met on the way. The
-crossings of the ranges are in doc/crossings.md, from a run before the bias, the DAC and the
-output gate were drawn.
+Everything that is not met yet stands in `signoff/pending` with its figure and reason (at this
+commit it holds only the eight-channel array and the compact DAC, which are not built yet), and
+`doc/failures.md` keeps the design failures met on the way. The crossings of the ranges are in
+doc/crossings.md, with every leaf drawn.
 
 ## Layout
 
@@ -154,16 +167,13 @@ shared geometry helpers (units, rectangles, vias, the device cells) are in layou
 
 | Leaf | Script | Size | Matching |
 |---|---|---|---|
-| lipcom_core | layout/lipcom_core.tcl | 98.1 x 158.0 um | stage-1 and stage-2 pairs as common-centroid quads with dummies, rppd loads interdigitated in four segments with dummy ends, stage 3's diode and cross-coupled loads in one common-centroid row, every block in its own ring |
+| lipcom_core | layout/lipcom_core.tcl | 130.1 x 152.5 um | stage-1 and stage-2 pairs as common-centroid quads with dummies, rppd loads interdigitated in four segments with dummy ends, stage 3's diode and cross-coupled loads in one common-centroid row, the stage-1 tail mirror (W/L 2/16) with its diode in the middle of its rows, every block in its own ring |
 | lipcom_dac | layout/lipcom_dac.tcl | 318.5 x 214.4 um | 16 rows of two unit slots. The two units of every segment sit point-symmetric about the array centre, segments k and 16 - k share a row pair, and bit 0 and the half cell sit on either side of the centre. Every row ends in dummy sinks, and the decoder's kit cells sit in one row under the array |
 | lipcom_bias | layout/lipcom_bias.tcl | 291.5 x 98.7 um | the constant-gm pair in one common-centroid row with dummies, R_b with dummy ends, the pMOS mirror and cascode legs in rows with dummies, and the 17 iref legs in four rows drawn with the DAC unit's own device calls |
 | lipcom_nor | layout/lipcom_nor.tcl | 31.3 x 33.3 um | NOR and stretch inverters of own transistors, with the stretch rppd and MOS capacitor |
 
 The DAC places the kit's inverter, NOR2, NAND2 and AOI21 cells as they are, so LVS compares them
-with the kit's own netlist. The DAC was redrawn with its 2-unit segments after the run in Results.
-It passes LVS and DRC at 68,275 um2, and its step bench has been run at tt and over mismatch at the
-two crossing corners (Design failures, "Trim step over mismatch at the crossings"), but the rest of
-the sign-off has not been rerun on it. The wiring between leaves is not drawn. spice/lipcom.sp
+with the kit's own netlist. The wiring between leaves is not drawn. spice/lipcom.sp
 carries it as cparasitic loads from a floorplan with the DAC beside stage 1, the bias below both and
 the output gate on the right of the core, at 0.1 fF/um of route. `make datasheet` draws the pictures
 of the leaves (layout/render.py) into doc/.
@@ -182,7 +192,8 @@ and leaves the parameter file at build/model/lipcom_model.txt, where rtl/lipcom_
 it by default. `make flow` runs the OpenROAD flow alone, `make datasheet` draws the datasheet's
 plots from the last sign-off run (it needs matplotlib) and the leaf pictures, `make sigma` gives
 the untrimmed sigma from 100 samples in each view, and `make crossings` runs each block's
-shortest bench at the four crossing corners outside CI (doc/crossings.md).
+shortest bench and the headroom bench at the four crossing corners, then the step over mismatch at
+the two crossings that CI leaves out (doc/crossings.md).
 
 CI (`.ci/run`) installs what it uses and calls `make check`.
 

@@ -71,7 +71,7 @@ Hysteresis is half the distance between the two trip points, as the specificatio
 
 ## Electrical characteristics
 
-All figures come from one clean-clone `.ci/run` of commit 913edd1. Corners are tt (1.2 V, 27 C),
+All figures come from one clean-clone `.ci/run` of commit fdf3a94. Corners are tt (1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.08 V, 85 C, low).
 Where a row names supplies or thresholds, min and max are taken over those as well, and typical is
 tt at 1.2 V. The core, the bias, the DAC and the output gate are the extracted layout (capacitance
@@ -79,36 +79,37 @@ only), and the kit's standard cells are their schematics.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Delay, in crossing vth to trig | 30 mV overdrive, vth 1.0 V, 200 fF, 1.08 to 1.32 V | 13.4 | 16.4 | 20.7 | ns |
-| Hysteresis | vth 0.75 and 1.0 V, 1.08 to 1.32 V | 4.82 | 6.29 to 6.33 | 8.11 | mV |
-| Hysteresis over mismatch | vth 0.98 V, 20 samples a corner | 4.47 | | 8.68 | mV |
+| Delay, in crossing vth to trig | 30 mV overdrive, vth 1.0 V, 200 fF, 1.08 to 1.32 V | 14.1 | 17.3 | 21.9 | ns |
+| Hysteresis | vth 0.75 and 1.0 V, 1.08 to 1.32 V | 4.76 | 6.21 to 6.26 | 8.04 | mV |
+| Hysteresis over mismatch | vth 0.98 V, 20 samples a corner | 4.43 | | 8.43 | mV |
 | Offset before trim, sigma | tt, 100 samples (`make sigma`) | | see below | | mV |
-| Offset after trim | vth 0.98 V, 20 samples a corner | | | 0.58 | mV |
-| Signed residual after trim, mean plus and minus 3 sigma | 20 samples a corner | -0.92 | | 0.82 | mV |
-| Trim range, each sample | 20 samples a corner | 22.3 | | 27.5 | mV |
-| Trim step, over the 63 steps | vth 0.75 and 1.0 V | 0.723 | 0.766 to 0.814 | 0.903 | mV |
-| Trim step over mismatch, every step of 5 samples | slow_cold and fast_hot, vth 0.75 and 1.0 V | 0.688 | | 0.946 | mV |
-| Supply power, trim at full scale | tt | | 69.3 | | uW |
-| Input-referred noise (estimate from .noise) | normal mode, 2 kOhm source | 0.151 | 0.169 | 0.191 | mV rms |
-| Noise seen by a trim decision (estimate from .noise) | trim mode | 0.141 | 0.157 | 0.177 | mV rms |
-| Start-up settling of the stage bias | 1 and 100 us supply ramps, and from zero current | 0.39 | 1.75 | 4.80 | us |
-| DAC reference settling | 1 us supply ramp | | 7.75 | | us |
+| Offset after trim | vth 0.98 V, 20 samples a corner | | | 0.64 | mV |
+| Signed residual after trim, mean plus and minus 3 sigma | 20 samples a corner | -0.98 | | 0.90 | mV |
+| Trim range, each sample | 20 samples a corner | 23.0 | | 28.5 | mV |
+| Trim step, over the 63 steps | vth 0.75 and 1.0 V | 0.737 | 0.781 to 0.817 | 0.900 | mV |
+| Trim step over mismatch, every step of 5 samples | slow_cold and fast_hot, vth 0.75 and 1.0 V | 0.723 | | 0.972 | mV |
+| Trim step over mismatch, every step of 5 samples | ff_cold_high and ss_hot_high (1.32 V), vth 0.75 and 1.0 V | 0.667 | | 0.972 | mV |
+| Supply power, trim at full scale | tt | | 69.8 | | uW |
+| Input-referred noise (estimate from .noise) | normal mode, 2 kOhm source | 0.149 | 0.167 | 0.189 | mV rms |
+| Noise seen by a trim decision (estimate from .noise) | trim mode | 0.140 | 0.156 | 0.176 | mV rms |
+| Start-up settling of the stage bias | 1 and 100 us supply ramps, and from zero current | 0.39 | 1.78 | 4.96 | us |
+| DAC reference settling | 1 us supply ramp | | 7.73 | | us |
 | Output stretch after trim_en falls | tt | | 109 | | ns |
-| Smallest clean photomultiplier pulse | vth 20 mV below the baseline, 20 ns recovery | | 46 | 46 | mV deep |
+| Smallest clean photomultiplier pulse | vth 20 mV below the baseline, 20 ns recovery | | 46 | 50 | mV deep |
 | Smallest clean photomultiplier pulse | vth 20 mV below the baseline, 30 ns recovery | | 40 | 43 | mV deep |
 | Smallest clean photomultiplier pulse | vth 20 mV below the baseline, 50 ns recovery | | 36 | 40 | mV deep |
-| Model trip points against the transistors | thresholds and words not used for the fit | | 0.449 (tt) | | mV |
+| Model trip points against the transistors | thresholds and words not used for the fit | | 0.025 (tt) | 0.034 | mV |
 
 The noise figures are estimates: ngspice has no periodic noise analysis and its devices are
 silent in transient, so both come from .noise at the stage-2 output referred to the input. The
-specification compares the model at tt only, where it is within its 0.5 mV. In this run the
-model's parameter file had no change of the trim step with vth and none of the hysteresis with the
-trim level. The model now carries both, and single `signoff sim` runs of the model bench on the
-netlists of d0c252a give 0.025 mV at tt, 0.032 mV at slow_cold and 0.034 mV at fast_hot. The
-project row model_corners holds the model within 0.5 mV at slow_cold and fast_hot.
+specification compares the model at tt, and the project row model_corners holds it to the same
+0.5 mV at slow_cold (0.032 mV in this run) and fast_hot (0.034 mV). The model carries the change of
+the trim step with vth and that of the hysteresis with the trim level.
 
-The offset sigma before trim in the sign-off run is 1.75 mV from 20 samples at tt, which carries a
-standard error of about 16 %. `make sigma` gives the figure from 100 samples a view:
+The offset sigma before trim in the sign-off run is 2.62 mV from 20 samples at tt, which carries a
+standard error of about 16 %. `make sigma` gives the figure from 100 samples a view. It was not run
+again after the core and the DAC were redrawn, so the table below is from the earlier leaves, with
+the same stage-1 pair:
 
 | View | Samples | Mean | Sigma | 95 % interval of sigma |
 |---|---|---|---|---|
@@ -124,7 +125,7 @@ specification's stretch limit of 3 mV, though the schematic's interval reaches 3
 The trim search (rtl/lipcom_trim.sv) runs at 40 MHz through the kit's OpenROAD flow, routed with
 no violation. The worst setup slack is 13.39 ns and the worst hold slack 0.096 ns over the slow and
 fast corners with a 5 % derate. It takes 252 standard cells on a die of 15,942 um² (flow bench).
-The drawn leaves take 15,498 um² (core), 69,119 um² (DAC), 28,782 um² (bias) and 1,042 um²
+The drawn leaves take 19,838 um² (core), 68,275 um² (DAC), 28,782 um² (bias) and 1,042 um²
 (output gate).
 
 ## Curves
