@@ -37,12 +37,12 @@ and is a majority vote over the last 127 of them.
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` of commit fdf3a94 with an empty HOME
+Every figure below comes from one clean-clone `.ci/run` of commit 440d2df with an empty HOME
 (`make check`, which runs `signoff run` on signoff/lipcom.toml, signoff/lipcom_core.toml and
-signoff/lipcom_crossings.toml). Every configuration ended SIGNOFF PASS, and the run took 31 min
-55 s on 8 cores. In that commit the crossing rows ran at ff_cold_high only, because a sample row
-without a corner list runs at the first corner alone; the rows now name both crossings, and their
-figures come from `signoff run signoff/lipcom_crossings.toml` on commit 258223f. All four leaves
+signoff/lipcom_crossings.toml). Every configuration ended SIGNOFF PASS, and the run took 29 min
+56 s on 8 cores. An earlier clean-clone run of fdf3a94 gave the same figures in 31 min 55 s, with
+the crossing rows at ff_cold_high only (a sample row without a corner list runs at the first
+corner alone) and the model's corner runs queued last. All four leaves
 are the extracted layout (capacitance only) in every figure. Only the kit's standard cells (the
 DAC's inverters and decoder gates, the read-back inverter and the benches' word buffers) stay
 schematic, which is why signoff calls the figures "met on the schematic". Each row is the worst

@@ -71,7 +71,7 @@ Hysteresis is half the distance between the two trip points, as the specificatio
 
 ## Electrical characteristics
 
-All figures come from one clean-clone `.ci/run` of commit fdf3a94. Corners are tt (1.2 V, 27 C),
+All figures come from one clean-clone `.ci/run` of commit 440d2df. Corners are tt (1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.08 V, 85 C, low).
 Where a row names supplies or thresholds, min and max are taken over those as well, and typical is
 tt at 1.2 V. The core, the bias, the DAC and the output gate are the extracted layout (capacitance

@@ -448,3 +448,15 @@ outside the expected band instead of 2.5 mV, with a wider sweep if a trip point 
 the stretch and trim-delay transients last 0.5 us instead of 1 us. The project row model_corners
 holds the model within 0.5 mV at slow_cold and fast_hot, and it has not been through a clean-clone
 CI run yet.
+
+## Sign-off run over 30 minutes with the model at three corners
+The clean-clone run of fdf3a94 took 31 min 55 s. Cause: signoff queues runs in row order, the
+project's rows after the locked ones, and the new model row at slow_cold and fast_hot stood last,
+so its two runs of about six minutes started at minute 18 and ran alone for the last six minutes.
+The crossing rows also ran at their first corner only, because a sample row without a corner list
+runs at the first corner alone. Fix: the model row comes first among the project's rows, and the
+crossing rows name both corners. The clean-clone run of 440d2df took 29 min 56 s, with ten more
+step runs. Continuation sweeps of the step bench (the word stepped through B sources inside one DC
+sweep) were tried outside the product to save the operating point that every new word costs, but
+a continued point took 0.14 s against about 1 s for a new one, so 8 points a level were no faster
+and the bench was left as it is.
