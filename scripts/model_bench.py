@@ -10,6 +10,7 @@ from pathlib import Path
 import measure
 import scurve
 import trim_search
+from step_levels import levels
 from fixture import NOMINAL_STEP, ROOT, STAGE2, word_bits
 
 # Fit set
@@ -238,20 +239,15 @@ def level_rows(bench, words, off, switching):
             [hysteresis / hysteresis_off for _, _, hysteresis in measured])
 
 
-def all_words():
-    """(sgn, mag) from level -31.5 up to +31.5."""
-    return [(0, mag) for mag in range(31, -1, -1)] + [(1, mag) for mag in range(32)]
-
-
 def spread_row(full, sampled):
     """A row of the 64 levels that is `full` plus the difference of `sampled`, a row at the levels of
     SAMPLE_WORDS, taken linear in the level between them and zero with the DAC off."""
-    levels = [units(sgn, mag, 1) for sgn, mag in all_words()]
+    every_level = [units(sgn, mag, 1) for sgn, mag in levels()]
     anchors = sorted([units(sgn, mag, 1) for sgn, mag in SAMPLE_WORDS] + [0.0])
-    differences = {units(sgn, mag, 1): value - full[levels.index(units(sgn, mag, 1))]
+    differences = {units(sgn, mag, 1): value - full[every_level.index(units(sgn, mag, 1))]
                    for (sgn, mag), value in zip(SAMPLE_WORDS, sampled)} | {0.0: 0.0}
     return [value + interpolate(level, anchors, [differences[anchor] for anchor in anchors])
-            for level, value in zip(levels, full)]
+            for level, value in zip(every_level, full)]
 
 
 def interpolate(x, xs, ys):
@@ -382,9 +378,9 @@ def main():
     for vth in FIT_THRESHOLDS:
         bench.threshold(vth)
         centre = vth + ((fit[-1][1] + fit[-1][2]) / 2 - fit[-1][0] if fit else 0.0)
-        up, down, *levels = bench.trip_points(centre, hysteresis)
+        up, down, *stage2_levels = bench.trip_points(centre, hysteresis)
         fit.append((vth, up, down))
-        switching.append(levels)
+        switching.append(stage2_levels)
         hysteresis = (up - down) / 2
     vths = [row[0] for row in fit]
     offsets = [(up + down) / 2 - vth for vth, up, down in fit]
@@ -394,7 +390,7 @@ def main():
     # every level at the middle threshold, the sampled ones at the others
     middle = vths.index(SHIFT_THRESHOLD)
     bench.threshold(SHIFT_THRESHOLD)
-    full = level_rows(bench, all_words(), fit[middle][1:], switching[middle])
+    full = level_rows(bench, levels(), fit[middle][1:], switching[middle])
     timed("levels at the middle threshold")
     tables = []
     for index, vth in enumerate(vths):

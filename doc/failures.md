@@ -362,7 +362,8 @@ the pair, because its W/L 4/8 devices gain 2.5 % of current per 100 mV and the t
 vth from 0.36 to 0.69 V while the diode sat at 0.30 to 0.38 V. That moved gm1 by up to 6 %, at
 its largest at vth 1.0 V in the fast corners. Fix: the tail devices are W/L 2/16, whose diode sits
 at 0.45 to 0.58 V, in the middle of the tail's range, with 1 % per 100 mV. The ratio now stays
-within 0.98 to 1.024 and the nominal spread between the two crossings fell from 1.376 to 1.346.
+within 0.98 to 1.024, and the nominal spread between the two crossings fell from 1.376 (extracted,
+last landing) to 1.348 in a `signoff sim` run of the step bench on the schematic.
 The DAC mirror (0.977 to 1.017 of 2/17 iref) was left as it is, because its error lowers the
 step at slow_cold and raises it at fast_hot, where the resistor corner pushes the other way.
 
@@ -460,3 +461,10 @@ step runs. Continuation sweeps of the step bench (the word stepped through B sou
 sweep) were tried outside the product to save the operating point that every new word costs, but
 a continued point took 0.14 s against about 1 s for a new one, so 8 points a level were no faster
 and the bench was left as it is.
+
+## Stage-1 tail mirror beyond LU.b
+With the tail devices at W/L 2/16 the stage-1 nMOS block grew to about 70 by 70 um inside one
+ring, and our own LU.b measurement found N+ 34.5 um from a substrate tie, where 20 um is the limit.
+Cause: the long tail rows widened the block, and its centre lay far from the ring. Fix: the tail
+mirror is a block of its own with its own ring; the farthest N+ is now 18.5 um from a tie, and LVS
+and DRC are clean. The core grew from 15,498 to 19,838 um2.
