@@ -1,4 +1,5 @@
 LIPCOM output toggles while a noisy input stays inside the hysteresis band
+.include spice/lipcom_channel.sp
 .include spice/lipcom.sp
 .param vdd=1.2 vth=0.98 away=20m
 .options klu

@@ -1,4 +1,5 @@
 LIPCOM delay at 30 mV overdrive, 1.0 V common mode, into 200 fF
+.include spice/lipcom_channel.sp
 .include spice/lipcom.sp
 .param vdd=1.2 vth=1.0 overdrive=30m
 .options klu

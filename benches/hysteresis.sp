@@ -1,4 +1,5 @@
 LIPCOM hysteresis from up and down input ramps at 2 mV/us
+.include spice/lipcom_channel.sp
 .include spice/lipcom.sp
 .param vdd=1.2 vth=1.0 span=15m
 .options klu

@@ -1,4 +1,5 @@
 LIPCOM input-referred noise from .noise at the stage-2 output
+.include spice/lipcom_channel.sp
 .include spice/lipcom.sp
 .param vdd=1.2 vth=0.98
 
@@ -36,13 +37,13 @@ cload trig 0 200f
 op
 let supply = v(vdd)
 ac lin 1 1k 1k
-let gain = mag(v(xdut.xcore.out2p, xdut.xcore.out2n))
-noise v(xdut.xcore.out2p, xdut.xcore.out2n) vin dec 20 1k 10g
+let gain = mag(v(xdut.xchannel.xcore.out2p, xdut.xchannel.xcore.out2n))
+noise v(xdut.xchannel.xcore.out2p, xdut.xchannel.xcore.out2n) vin dec 20 1k 10g
 setplot noise2
 let noise_mv = onoise_total / ac1.gain * 1e3
 print ac1.gain noise_mv
 alter vtrim dc = $&op1.supply
-noise v(xdut.xcore.out2p, xdut.xcore.out2n) vin dec 20 1k 10g
+noise v(xdut.xchannel.xcore.out2p, xdut.xchannel.xcore.out2n) vin dec 20 1k 10g
 setplot noise4
 let trim_noise_mv = onoise_total / ac1.gain * 1e3
 print trim_noise_mv

@@ -1,4 +1,5 @@
 LIPCOM supply power with the trim at full scale
+.include spice/lipcom_channel.sp
 .include spice/lipcom.sp
 .param vdd=1.2 vth=0.98
 .options klu

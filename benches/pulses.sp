@@ -1,4 +1,5 @@
 LIPCOM response to photomultiplier pulses of rising depth below the baseline
+.include spice/lipcom_channel.sp
 .include spice/lipcom.sp
 .param vdd=1.2 vth=0.98 base=1.0 tau=50n
 .options klu

@@ -1,4 +1,5 @@
 LIPCOM start-up of the constant-gm bias from a supply ramp and from the zero-current state
+.include spice/lipcom_channel.sp
 .include spice/lipcom.sp
 .param vdd=1.2 vth=0.98 ramp_us=1
 .options klu

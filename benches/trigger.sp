@@ -1,4 +1,5 @@
 LIPCOM triggering at 30 mV overdrive on each side of the threshold
+.include spice/lipcom_channel.sp
 .include spice/lipcom.sp
 .param vdd=1.2 vth=0.875 overdrive=30m
 .options klu

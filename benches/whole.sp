@@ -1,4 +1,5 @@
 LIPCOM whole circuit with the trim search in the loop
+.include spice/lipcom_channel.sp
 .include spice/lipcom.sp
 .options klu
 

@@ -7,7 +7,7 @@ from ngshared import Ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BITS = ("trim_en", "sgn", "mag0", "mag1", "mag2", "mag3", "mag4", "half")
-STAGE2 = ("xdut.xcore.out2p", "xdut.xcore.out2n")
+STAGE2 = ("xdut.xchannel.xcore.out2p", "xdut.xchannel.xcore.out2n")
 NOMINAL_STEP = 0.82e-3  # V of input a trim level, between 0.72 (fast_hot) and 0.92 mV (slow_cold)
 
 
@@ -18,6 +18,7 @@ def deck(vdd, vth, solver="klu", extra=""):
     return f"""* LIPCOM command bench
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/lipcom_channel.sp
 .include {ROOT}/spice/lipcom.sp
 .param vdd={vdd} vth={vth}
 .options {solver}

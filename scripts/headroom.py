@@ -20,19 +20,32 @@ def level_word(level):
 
 
 def instances(top_text):
-    """{block: instance name in the analog top} for the blocks that the row holds."""
-    ports, body = core_devices.subcircuits(top_text)[TOP]
+    """{block: instance path in the analog top} for the blocks that the row holds, through the
+    channel level."""
+    circuits = core_devices.subcircuits(top_text)
     found = {}
-    for line in body:
-        words = [word for word in line.split() if "=" not in word]
-        if words[-1] in core_devices.RULES:
-            if words[-1] in found:
-                raise measure.MeasurementError(f"{words[-1]} is placed twice in {TOP}")
-            found[words[-1]] = words[0]
+
+    def visit(circuit, prefix):
+        for line in circuits[circuit][1]:
+            words = [word for word in line.split() if "=" not in word]
+            if words[-1] in core_devices.RULES:
+                if words[-1] in found:
+                    raise measure.MeasurementError(f"{words[-1]} is placed twice in {TOP}")
+                found[words[-1]] = prefix + words[0]
+            elif words[0].lower().startswith("x") and words[-1] in circuits:
+                visit(words[-1], f"{prefix}{words[0]}.")
+
+    if TOP not in circuits:
+        raise measure.MeasurementError(f"the analog top {TOP} is not defined")
+    visit(TOP, "")
     missing = set(core_devices.RULES) - set(found)
     if missing:
         raise measure.MeasurementError(f"{TOP} does not place {', '.join(sorted(missing))}")
     return found
+
+
+def top_text():
+    return "".join((ROOT / f"spice/{name}.sp").read_text() for name in ("lipcom_channel", TOP))
 
 
 def judged_devices(netlist, top_text):
@@ -51,7 +64,7 @@ def device_value(bench, path, device, quantity):
 
 
 def main():
-    devices = judged_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), (ROOT / "spice/lipcom.sp").read_text())
+    devices = judged_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), top_text())
     bench = Bench("headroom")
     readings = {}
     for level in LEVELS:
@@ -68,7 +81,7 @@ def main():
         bench.spice.command(f"alter vin dc = {balance:.7g}")
         bench.spice.command(f"alter @vin[pwl] = [ 0 {balance:.7g} 1 {balance:.7g} ]")
         bench.spice.command("op")
-        difference = bench.spice.value("xdut.trim_p") - bench.spice.value("xdut.trim_n")
+        difference = bench.spice.value("xdut.xchannel.trim_p") - bench.spice.value("xdut.xchannel.trim_n")
         if abs(difference) > BALANCE_LIMIT:
             raise measure.MeasurementError(f"stage-1 outputs {difference * 1e3:.2f} mV apart at level {level:+g}")
 

@@ -200,9 +200,9 @@ def noise(bench):
     spice.command("alter rin noisy = 0")
     spice.command("op")
     spice.command("ac lin 1 1k 1k")
-    spice.command("let model_gain = mag(v(xdut.xcore.out2p, xdut.xcore.out2n))")
+    spice.command("let model_gain = mag(v(xdut.xchannel.xcore.out2p, xdut.xchannel.xcore.out2n))")
     gain = spice.value("model_gain")
-    spice.command("noise v(xdut.xcore.out2p, xdut.xcore.out2n) vin dec 20 1k 10g")
+    spice.command("noise v(xdut.xchannel.xcore.out2p, xdut.xchannel.xcore.out2n) vin dec 20 1k 10g")
     total = spice.value("onoise_total")
 
     # the totals land in plot noiseN, the spectrum in the one before it

@@ -16,9 +16,10 @@ FIGURES = ("settle_ramp_us", "settle_held_us", "settle_us", "dac_settle_us", "lo
 
 def deck(template, names, vdd, ramp_us):
     """The deck with the simulated netlists included and the bias devices renamed."""
-    text = template.replace(".include spice/lipcom.sp", "\n".join((
+    text = template.replace(".include spice/lipcom_channel.sp\n.include spice/lipcom.sp", "\n".join((
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/spice/lipcom_channel.sp",
         f".include {ROOT}/spice/lipcom.sp")))
     text, count = re.subn(r"^\.param vdd=\S+ (.*)ramp_us=\S+", rf".param vdd={vdd} \1ramp_us={ramp_us}", text, flags=re.M)
     if count != 1:

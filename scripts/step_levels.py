@@ -17,7 +17,7 @@ def levels():
 def balanced_input(bench, low, high, step=0.5e-3):
     """The input at which the stage-1 outputs are equal, from a sweep of in over low to high."""
     vin, _ = bench.sweep(low, high, step)
-    difference = [p - n for p, n in zip(bench.spice.vector("xdut.trim_p"), bench.spice.vector("xdut.trim_n"))]
+    difference = [p - n for p, n in zip(bench.spice.vector("xdut.xchannel.trim_p"), bench.spice.vector("xdut.xchannel.trim_n"))]
     return measure.crossing(vin, difference, 0.0, rising=False)
 
 

@@ -28,7 +28,7 @@ class ProbedBench(Bench):
     """The fixture with a bench current sink on trim_p, idle at 0 A, that acts as a continuous DAC."""
 
     def __init__(self, name, solver="klu"):
-        super().__init__(name, solver, "iprobe xdut.trim_p 0 dc 0")
+        super().__init__(name, solver, "iprobe xdut.xchannel.trim_p 0 dc 0")
 
     def probe_sweep(self, start, stop, step):
         self.spice.command(f"dc iprobe {start:.6g} {stop:.6g} {step:.6g}")

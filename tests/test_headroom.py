@@ -133,8 +133,9 @@ def test_bad_block_netlists_fail(name, block):
 
 
 def test_blocks_are_found_in_the_analog_top():
-    top = (Path(__file__).resolve().parents[1] / "spice" / "lipcom.sp").read_text()
-    assert headroom.instances(top) == {"lipcom_core": "xcore", "lipcom_bias": "xbias", "lipcom_dac": "xdac"}
+    top = headroom.top_text()
+    assert headroom.instances(top) == {"lipcom_core": "xchannel.xcore", "lipcom_bias": "xbias",
+                                       "lipcom_dac": "xchannel.xdac"}
     with pytest.raises(MeasurementError):
         headroom.instances(top.replace(" lipcom_dac\n", " lipcom_dac_copy\n"))
 

@@ -10,6 +10,7 @@ from core_devices import Mos  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 
 TEMPLATE = """LIPCOM start-up
+.include spice/lipcom_channel.sp
 .include spice/lipcom.sp
 .param vdd=1.2 vth=0.98 ramp_us=1
 .control
