@@ -279,8 +279,12 @@ module lipcom_model #(
             fall_at = $realtime;
     end
 
+    // The block above writes fall_at on the same trim_en event that wakes this one, so #0 lets it
+    // run first. Without it the order is up to the simulator, and an old fall_at can drop the mask
+    // at once (seen with eight instances on one trim_en).
     always begin
         wait (loaded && mask && trim_en === 1'b0);
+        #0;
         if ($realtime < fall_at + stretch_ns)
             #(fall_at + stretch_ns - $realtime);
         else if (trim_en === 1'b0)
