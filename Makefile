@@ -13,10 +13,14 @@ CROSSINGS := ss_hot_high:1.32 ff_cold_high:1.32 ss_passives_low:1.08 ff_passives
 all: rtl layout
 	signoff sim signoff/lipcom.toml whole --corner tt
 
-rtl: $(BUILD)/lipcom_trim.vvp
+rtl: $(BUILD)/lipcom_trim.vvp $(BUILD)/lipcom8_trim.vvp
 
-# Icarus image loaded by ngspice d_cosim (simulation = "ivlng")
+# Icarus images loaded by ngspice d_cosim (simulation = "ivlng")
 $(BUILD)/lipcom_trim.vvp: rtl/lipcom_trim.sv
+	mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+$(BUILD)/lipcom8_trim.vvp: rtl/lipcom8_trim.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
