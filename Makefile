@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CROSSINGS := ss_hot_high:1.32 ff_cold_high:1.32 ss_passives_low:1.08 ff_passives_high:1.08
 
-.PHONY: all rtl test check layout rules crossings flow model datasheet sigma
+.PHONY: all rtl test check layout rules crossings flow logic8 model datasheet sigma
 all: rtl layout
 	signoff sim signoff/lipcom.toml whole --corner tt
 
@@ -23,6 +23,10 @@ $(BUILD)/lipcom_trim.vvp: rtl/lipcom_trim.sv
 $(BUILD)/lipcom8_trim.vvp: rtl/lipcom8_trim.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+# Array search around eight real-number models, results in build/logic8
+logic8:
+	SIGNOFF_DIR=$(BUILD)/logic8 $(PYTHON) scripts/logic8_bench.py
 
 # Model parameters of the typical corner where the model looks by default, and the model
 # compiled beside the search
