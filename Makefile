@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CROSSINGS := ss_hot_high:1.32 ff_cold_high:1.32 ss_passives_low:1.08 ff_passives_high:1.08
 
-.PHONY: all rtl test check layout rules crossings flow logic8 model datasheet sigma
+.PHONY: all rtl test check layout rules crossings flow flow8 logic8 model datasheet sigma
 all: rtl layout
 	signoff sim signoff/lipcom.toml whole --corner tt
 
@@ -59,6 +59,10 @@ test:
 # Trim search through the stock OpenROAD flow, from scratch into build/flow
 flow:
 	NUM_CORES=$(JOBS) sh flow/run.sh
+
+# Array search through the same flow into build/flow_lipcom8
+flow8:
+	NUM_CORES=$(JOBS) sh flow/run.sh lipcom8
 
 # Every configuration is run even after one fails; the pending list is printed last.
 check:

@@ -1,11 +1,27 @@
 #!/bin/sh
-# Builds the trim search in the stock OpenROAD flow from scratch into build/flow
-# and prints its figures. The flow's own "make lvs" fails as installed and is
-# left out. signoff's LVS of the drawn core is the one that counts.
+# Builds a trim search in the stock OpenROAD flow from scratch and prints its
+# figures: the single channel into build/flow, or with "lipcom8" the array's
+# search into build/flow_lipcom8. The flow's own "make lvs" fails as installed
+# and is left out. signoff's LVS of the drawn core is the one that counts.
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work="$root/build/flow"
+case "${1:-lipcom}" in
+  lipcom)
+    design=lipcom_trim
+    config="$root/flow/config.mk"
+    work="$root/build/flow"
+    ;;
+  lipcom8)
+    design=lipcom8_trim
+    config="$root/flow/lipcom8_config.mk"
+    work="$root/build/flow_lipcom8"
+    ;;
+  *)
+    echo "usage: run.sh [lipcom|lipcom8]" >&2
+    exit 2
+    ;;
+esac
 rm -rf "$work"
 mkdir -p "$work"
 
@@ -34,10 +50,10 @@ foreach corner $::env(CORNERS) {
 close $report
 TCL
 
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+make -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work" \
   NUM_CORES="${NUM_CORES:-2}" finish drc >"$work/flow.log" 2>&1 || {
   tail -n 30 "$work/flow.log" >&2
   exit 1
 }
 
-python3 "$root/scripts/flow_figures.py" "$work"
+python3 "$root/scripts/flow_figures.py" "$work" "$design"

@@ -1,4 +1,4 @@
-"""Violations, slack and area of the trim search from the OpenROAD flow's reports."""
+"""Violations, slack and area of a trim search from the OpenROAD flow's reports."""
 
 import json
 import math
@@ -7,7 +7,9 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-FLOW_PATH = Path("ihp-sg13g2") / "lipcom_trim" / "base"
+DESIGN = "lipcom_trim"
+PLATFORM = "ihp-sg13g2"
+FLOW_PATH = Path(PLATFORM) / DESIGN / "base"
 CORNERS = ("slow", "fast")
 
 # The kit's global density and fill-coverage rules. They hold for a whole chip
@@ -111,9 +113,10 @@ def corner_slack(path):
     return setup, hold
 
 
-def main(work):
-    logs = Path(work) / "logs" / FLOW_PATH
-    reports = Path(work) / "reports" / FLOW_PATH
+def main(work, design=DESIGN):
+    flow_path = Path(PLATFORM) / design / "base"
+    logs = Path(work) / "logs" / flow_path
+    reports = Path(work) / "reports" / flow_path
 
     route, antenna = route_violations(logs / "5_2_route.json")
     drc, density = drc_markers(reports / "6_drc.lyrdb")
@@ -139,10 +142,10 @@ def main(work):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: flow_figures.py WORK_HOME")
+    if len(sys.argv) not in (2, 3):
+        sys.exit("usage: flow_figures.py WORK_HOME [DESIGN_NAME]")
     try:
-        main(sys.argv[1])
+        main(*sys.argv[1:])
     except ReportError as error:
         print(f"flow figures failed: {error}", file=sys.stderr)
         sys.exit(1)

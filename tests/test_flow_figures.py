@@ -91,3 +91,17 @@ def test_run_without_drc_report_fails(tmp_path):
     (reports / "6_drc.lyrdb").unlink()
     with pytest.raises(flow_figures.ReportError):
         flow_figures.main(tmp_path)
+
+
+
+def test_figures_of_the_array(tmp_path, capsys):
+    # The array's reports lie under its own design name
+    flow_folder(tmp_path)
+    for kind in ("logs", "reports"):
+        (tmp_path / kind / flow_figures.PLATFORM / flow_figures.DESIGN).rename(
+            tmp_path / kind / flow_figures.PLATFORM / "lipcom8_trim")
+    flow_figures.main(tmp_path, "lipcom8_trim")
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["cell_count"] == "242"
+    with pytest.raises(flow_figures.ReportError):
+        flow_figures.main(tmp_path)
