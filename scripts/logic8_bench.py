@@ -68,11 +68,13 @@ def cases():
     return [
         ("spread_a", "search", SPREAD_A, 0.0, FAST_CLOCK_NS),
         ("spread_b", "search", SPREAD_B, 0.0, FAST_CLOCK_NS),
+        ("spread_a_1MHz", "search", SPREAD_A, 0.0, SLOW_CLOCK_NS),
         ("spread_b_1MHz", "search", SPREAD_B, 0.0, SLOW_CLOCK_NS),
         ("noise_spread_b", "search", SPREAD_B, DECISION_NOISE_MV, FAST_CLOCK_NS),
         ("beyond_full_scale", "search", BEYOND, 0.0, FAST_CLOCK_NS),
         # aborts in the wait and every decision, clock stop, second search and reset pulse
-        ("sequence", "sequence", SEQUENCE, 0.0, FAST_CLOCK_NS),
+        ("sequence_40MHz", "sequence", SEQUENCE, 0.0, FAST_CLOCK_NS),
+        ("sequence_1MHz", "sequence", SEQUENCE, 0.0, SLOW_CLOCK_NS),
         # falls in the last two clocks of the wait and of every decision, at both ends of the clock range
         ("late_abort_40MHz", "late_abort", SPREAD_A, 0.0, FAST_CLOCK_NS),
         ("late_abort_1MHz", "late_abort", SPREAD_B, 0.0, SLOW_CLOCK_NS),
