@@ -9,16 +9,24 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CROSSINGS := ss_hot_high:1.32 ff_cold_high:1.32 ss_passives_low:1.08 ff_passives_high:1.08
 
-.PHONY: all rtl test check layout rules crossings flow model datasheet sigma
+.PHONY: all rtl test check layout rules crossings flow flow8 logic8 model datasheet sigma
 all: rtl layout
 	signoff sim signoff/lipcom.toml whole --corner tt
 
-rtl: $(BUILD)/lipcom_trim.vvp
+rtl: $(BUILD)/lipcom_trim.vvp $(BUILD)/lipcom8_trim.vvp
 
-# Icarus image loaded by ngspice d_cosim (simulation = "ivlng")
+# Icarus images loaded by ngspice d_cosim (simulation = "ivlng")
 $(BUILD)/lipcom_trim.vvp: rtl/lipcom_trim.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+$(BUILD)/lipcom8_trim.vvp: rtl/lipcom8_trim.sv
+	mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+# Array search around eight real-number models, results in build/logic8
+logic8:
+	SIGNOFF_DIR=$(BUILD)/logic8 $(PYTHON) scripts/logic8_bench.py
 
 # Model parameters of the typical corner where the model looks by default, and the model
 # compiled beside the search
@@ -51,6 +59,10 @@ test:
 # Trim search through the stock OpenROAD flow, from scratch into build/flow
 flow:
 	NUM_CORES=$(JOBS) sh flow/run.sh
+
+# Array search through the same flow into build/flow_lipcom8
+flow8:
+	NUM_CORES=$(JOBS) sh flow/run.sh lipcom8
 
 # Every configuration is run even after one fails; the pending list is printed last.
 check:
