@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CROSSINGS := ss_hot_high:1.32 ff_cold_high:1.32 ss_passives_low:1.08 ff_passives_high:1.08
 
-.PHONY: all rtl test check layout rules crossings flow flow8 logic8 model datasheet sigma
+.PHONY: all rtl test check layout rules crossings flow flow8 logic8 model datasheet sigma whole8
 all: rtl layout
 	signoff sim signoff/lipcom.toml whole --corner tt
 
@@ -105,3 +105,11 @@ sigma: rtl layout
 	$(PYTHON) scripts/sigma.py $(SIGMA_SAMPLES) extracted=$(SIGMA_OUT)/extracted schematic=$(SIGMA_OUT)/schematic \
 	  >$(SIGMA_OUT)/sigma.txt
 	cat $(SIGMA_OUT)/sigma.txt
+
+# The whole array with the array search in the loop at tt, one mismatch sample with the leaves
+# extracted, outside CI (about an hour on one thread)
+WHOLE8_SEED ?= 1
+whole8: rtl layout
+	mkdir -p $(BUILD)
+	signoff sim records/lipcom8.toml whole8 --corner tt --samples 1 --seed $(WHOLE8_SEED) -j 1 \
+	  --out $(BUILD)/whole8 | tee $(BUILD)/whole8.txt
