@@ -106,10 +106,10 @@ sigma: rtl layout
 	  >$(SIGMA_OUT)/sigma.txt
 	cat $(SIGMA_OUT)/sigma.txt
 
-# The whole array with the array search in the loop at tt, one mismatch sample with the leaves
-# extracted, outside CI (about an hour on one thread)
+# The whole array with the array search in the loop at tt, two mismatch samples with the leaves
+# extracted, outside CI (about an hour, one thread a sample)
 WHOLE8_SEED ?= 1
 whole8: rtl layout
 	mkdir -p $(BUILD)
-	signoff sim records/lipcom8.toml whole8 --corner tt --samples 1 --seed $(WHOLE8_SEED) -j 1 \
+	signoff sim records/lipcom8.toml whole8 --corner tt --samples 2 --seed $(WHOLE8_SEED) -j 2 \
 	  --out $(BUILD)/whole8 | tee $(BUILD)/whole8.txt
