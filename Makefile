@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CROSSINGS := ss_hot_high:1.32 ff_cold_high:1.32 ss_passives_low:1.08 ff_passives_high:1.08
 
-.PHONY: all rtl test check layout rules crossings flow model datasheet sigma
+.PHONY: all rtl test check layout rules crossings crosstalk8 flow model datasheet sigma
 all: rtl layout
 	signoff sim signoff/lipcom.toml whole --corner tt
 
@@ -78,6 +78,17 @@ crossings: rtl layout
 	for crossing in $(MISMATCH_CROSSINGS); do \
 	  signoff sim crossings/lipcom.toml step --corner $${crossing%:*} --at vdd=$${crossing#*:} -j $(JOBS) \
 	    --out $(BUILD)/crossings/$${crossing%:*}_mismatch | tee $(BUILD)/crossings/$${crossing%:*}_mismatch.txt; \
+	done
+
+# Array crosstalk with a single aggressor at every corner and both thresholds, outside CI;
+# results in build/crosstalk8/
+CROSSTALK_CORNERS := tt slow_cold fast_hot
+crosstalk8: layout
+	mkdir -p $(BUILD)/crosstalk8
+	for corner in $(CROSSTALK_CORNERS); do \
+	  signoff sim signoff/lipcom8.toml crosstalk --corner $$corner --at aggressors=1 -j $(JOBS) \
+	    --out $(BUILD)/crosstalk8/$$corner >$(BUILD)/crosstalk8/$$corner.txt; status=$$?; \
+	  cat $(BUILD)/crosstalk8/$$corner.txt; [ $$status = 0 ] || exit 1; \
 	done
 
 # Untrimmed offset at tt over mismatch samples, extracted and schematic, outside CI.
