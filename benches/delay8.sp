@@ -4,9 +4,10 @@ LIPCOM8 delay at 30 mV overdrive with all eight channels stepping together, into
 .include spice/lipcom8_iref.sp
 .include spice/lipcom8.sp
 .param vdd=1.2 vth=1.0 overdrive=30m
-* Direct iteration never finds the array's operating point, so it is skipped. Gmin stepping
-* finds it at slow_cold, source stepping at tt.
-.options klu noopiter
+* The array's operating point is found by gmin stepping at some corners and by source stepping
+* at others, and skipping the direct iteration made gmin stepping fail at slow_cold, so ngspice's
+* whole sequence is kept.
+.options klu
 
 vsup vdd 0 {vdd}
 vdig vdig 0 {vdd}

@@ -115,9 +115,10 @@ rin{channel} in{channel}_src in{channel} 2k""")
 .include {ROOT}/spice/lipcom_channel.sp
 .include {ROOT}/spice/lipcom8.sp
 .param vdd={vdd} vth={vth}
-* Direct iteration never finds the array's operating point, so it is skipped. Gmin stepping
-* finds it at slow_cold, source stepping at tt.
-.options klu noopiter itl2=200
+* The array's operating point is found by gmin stepping at some corners and by source stepping
+* at others, and skipping the direct iteration made gmin stepping fail at slow_cold, so ngspice's
+* whole sequence is kept.
+.options klu itl2=200
 
 vsup vdd 0 {{vdd}}
 vdig vdig 0 {{vdd}}
