@@ -50,6 +50,11 @@ cload7 trig7 0 200f
 .control
 set num_threads=1
 save v(vdd) v(vth) v(in0) v(trig0) v(in1) v(trig1) v(in2) v(trig2) v(in3) v(trig3) v(in4) v(trig4) v(in5) v(trig5) v(in6) v(trig6) v(in7) v(trig7)
+* At slow_cold neither gmin nor source stepping finds the array's operating point, and the
+* transient that ngspice then tries from its 100 ns default step stops on a timestep too small.
+* A 1 ns step over 2 us settles it. Every input is 30 mV above vth, so no latch is left
+* half-way.
+optran 1 1 1 1n 2u 0
 tran 0.1n 250n 0 1n
 let threshold = v(vth)[0]
 let half_supply = v(vdd)[0] / 2

@@ -22,9 +22,13 @@ TRIGGERED, RELEASED = 0, 7
 AGGRESSORS = {1: (1,), 6: (1, 2, 3, 4, 5, 6)}
 
 # Pulses
+# An exponential recovery straight from 0.72 V leaves the pulse under a 0.75 V threshold for about
+# 4 ns, well short of the comparator's delay, so no aggressor would fire there. Each pulse
+# therefore holds its depth for the 25 ns of the delay limit before it recovers.
 BASE = 1.0
 LOW = 0.72
 FALL = 2e-9
+HOLD = 25e-9
 TAU = 30e-9
 PULSES = (0.8e-6, 1.0e-6)
 TAIL = 0.25e-6
@@ -82,9 +86,9 @@ def sweep_tables():
 
 
 def dip(start):
-    """One pulse below the baseline, as in benches/pulses.sp."""
+    """One pulse below the baseline: a 2 ns fall, the held depth, then an exponential recovery."""
     return (f"{BASE - LOW:.6g} * min(max((time - {start:.6g}) / {FALL:.6g}, 0), 1)"
-            f" * exp(-max(time - {start:.6g} - {FALL:.6g}, 0) / {TAU:.6g})")
+            f" * exp(-max(time - {start:.6g} - {FALL + HOLD:.6g}, 0) / {TAU:.6g})")
 
 
 def deck(vdd, vth, aggressors):
@@ -133,7 +137,7 @@ rth vth_src vth 2k
 vx x 0 dc 0
 {victims}
 
-* aggressors, a 2 ns fall and an exponential recovery, and the idle channels at the baseline
+* aggressors, a 2 ns fall, 25 ns at depth and an exponential recovery, and the idle channels at the baseline
 bpulse pulse_src 0 v = {BASE} - {pulse}
 vidle idle_src 0 {BASE}
 {inputs}

@@ -19,28 +19,31 @@ xiref iref vbu_r vbuc_r vssd_r lipcom8_iref
 * pads and the star point
 * The references sit in the middle of the row, between channels 3 and 4, with the supply pads. vssd
 * meets vss only here, so no channel's core or output current flows in the ground of the DAC sinks.
+* The output gates have their own pair of lines, vddo and vsso, from the same pads.
 rpad_vdd vdd vdd_r 0.05
 rpad_vss vss vss_r 0.05
 rstar vssd_r vss_r 0.05
+rpad_vddo vdd vddo_r 0.05
+rpad_vsso vss vsso_r 0.05
 rpad_vth vth vth_r 0.05
 
 * channels
 xch0 in0 vth_0 trim_en_0 sgn0 mag0_0 mag0_1 mag0_2 mag0_3 mag0_4 half0
-+ ib1_0 ib2_0 ib3_0 vbu_0 vbuc_0 trig0 cmp0 vdd_0 vss_0 vssd_0 lipcom_channel
++ ib1_0 ib2_0 ib3_0 vbu_0 vbuc_0 trig0 cmp0 vdd_0 vss_0 vssd_0 vddo_0 vsso_0 lipcom_channel
 xch1 in1 vth_1 trim_en_1 sgn1 mag1_0 mag1_1 mag1_2 mag1_3 mag1_4 half1
-+ ib1_1 ib2_1 ib3_1 vbu_1 vbuc_1 trig1 cmp1 vdd_1 vss_1 vssd_1 lipcom_channel
++ ib1_1 ib2_1 ib3_1 vbu_1 vbuc_1 trig1 cmp1 vdd_1 vss_1 vssd_1 vddo_1 vsso_1 lipcom_channel
 xch2 in2 vth_2 trim_en_2 sgn2 mag2_0 mag2_1 mag2_2 mag2_3 mag2_4 half2
-+ ib1_2 ib2_2 ib3_2 vbu_2 vbuc_2 trig2 cmp2 vdd_2 vss_2 vssd_2 lipcom_channel
++ ib1_2 ib2_2 ib3_2 vbu_2 vbuc_2 trig2 cmp2 vdd_2 vss_2 vssd_2 vddo_2 vsso_2 lipcom_channel
 xch3 in3 vth_3 trim_en_3 sgn3 mag3_0 mag3_1 mag3_2 mag3_3 mag3_4 half3
-+ ib1_3 ib2_3 ib3_3 vbu_3 vbuc_3 trig3 cmp3 vdd_3 vss_3 vssd_3 lipcom_channel
++ ib1_3 ib2_3 ib3_3 vbu_3 vbuc_3 trig3 cmp3 vdd_3 vss_3 vssd_3 vddo_3 vsso_3 lipcom_channel
 xch4 in4 vth_4 trim_en_4 sgn4 mag4_0 mag4_1 mag4_2 mag4_3 mag4_4 half4
-+ ib1_4 ib2_4 ib3_4 vbu_4 vbuc_4 trig4 cmp4 vdd_4 vss_4 vssd_4 lipcom_channel
++ ib1_4 ib2_4 ib3_4 vbu_4 vbuc_4 trig4 cmp4 vdd_4 vss_4 vssd_4 vddo_4 vsso_4 lipcom_channel
 xch5 in5 vth_5 trim_en_5 sgn5 mag5_0 mag5_1 mag5_2 mag5_3 mag5_4 half5
-+ ib1_5 ib2_5 ib3_5 vbu_5 vbuc_5 trig5 cmp5 vdd_5 vss_5 vssd_5 lipcom_channel
++ ib1_5 ib2_5 ib3_5 vbu_5 vbuc_5 trig5 cmp5 vdd_5 vss_5 vssd_5 vddo_5 vsso_5 lipcom_channel
 xch6 in6 vth_6 trim_en_6 sgn6 mag6_0 mag6_1 mag6_2 mag6_3 mag6_4 half6
-+ ib1_6 ib2_6 ib3_6 vbu_6 vbuc_6 trig6 cmp6 vdd_6 vss_6 vssd_6 lipcom_channel
++ ib1_6 ib2_6 ib3_6 vbu_6 vbuc_6 trig6 cmp6 vdd_6 vss_6 vssd_6 vddo_6 vsso_6 lipcom_channel
 xch7 in7 vth_7 trim_en_7 sgn7 mag7_0 mag7_1 mag7_2 mag7_3 mag7_4 half7
-+ ib1_7 ib2_7 ib3_7 vbu_7 vbuc_7 trig7 cmp7 vdd_7 vss_7 vssd_7 lipcom_channel
++ ib1_7 ib2_7 ib3_7 vbu_7 vbuc_7 trig7 cmp7 vdd_7 vss_7 vssd_7 vddo_7 vsso_7 lipcom_channel
 
 * shared lines along the row
 * Channel pitch 330 um (the drawn DAC is 318.5 um wide), 240 um from the references to channels
@@ -63,6 +66,23 @@ rvss_r4 vss_r vss_4 0.43
 rvss_45 vss_4 vss_5 0.59
 rvss_56 vss_5 vss_6 0.59
 rvss_67 vss_6 vss_7 0.59
+* vddo and vsso, TopMetal1 10 um wide as well
+rvddo_01 vddo_0 vddo_1 0.59
+rvddo_12 vddo_1 vddo_2 0.59
+rvddo_23 vddo_2 vddo_3 0.59
+rvddo_3r vddo_3 vddo_r 0.43
+rvddo_r4 vddo_r vddo_4 0.43
+rvddo_45 vddo_4 vddo_5 0.59
+rvddo_56 vddo_5 vddo_6 0.59
+rvddo_67 vddo_6 vddo_7 0.59
+rvsso_01 vsso_0 vsso_1 0.59
+rvsso_12 vsso_1 vsso_2 0.59
+rvsso_23 vsso_2 vsso_3 0.59
+rvsso_3r vsso_3 vsso_r 0.43
+rvsso_r4 vsso_r vsso_4 0.43
+rvsso_45 vsso_4 vsso_5 0.59
+rvsso_56 vsso_5 vsso_6 0.59
+rvsso_67 vsso_6 vsso_7 0.59
 * vssd, Metal5 4 um wide: 7.3 Ohm a pitch, about 30 uA for eight DACs at full scale
 rvssd_01 vssd_0 vssd_1 7.26
 rvssd_12 vssd_1 vssd_2 7.26

@@ -1,12 +1,15 @@
 * LIPCOM channel: core, trim DAC, output gate, read-back inverter and threshold filter
 .subckt lipcom_channel in vth trim_en sgn mag0 mag1 mag2 mag3 mag4 half ib1 ib2 ib3 vbu vbuc trig cmp
-+ vdd vss vssd
++ vdd vss vssd vddo vsso
 xcore in vthl trim_en ib1 ib2 ib3 trim_p trim_n cmp_n vdd vss lipcom_core
 xdac sgn mag0 mag1 mag2 mag3 mag4 half trim_p trim_n vbu vbuc vdd vssd lipcom_dac
-xnor cmp_n trim_en trig vdd vss lipcom_nor
+* The output gate and the read-back inverter switch the trigger load and the search's input, so
+* they take their own supply lines. In an array the output edges of firing channels would
+* otherwise bounce the ground that a quiet channel's threshold filter is held against.
+xnor cmp_n trim_en trig vddo vsso lipcom_nor
 
 * comparator read-back for the search
-xread cmp cmp_n vdd vss sg13g2_inv_1
+xread cmp cmp_n vddo vsso sg13g2_inv_1
 
 * threshold filter
 * The vth gate and both trim-mode switches sit behind it. A firing channel pulls 3 to 5 fC out of

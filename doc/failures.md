@@ -468,3 +468,24 @@ ring, and our own LU.b measurement found N+ 34.5 um from a substrate tie, where 
 Cause: the long tail rows widened the block, and its centre lay far from the ring. Fix: the tail
 mirror is a block of its own with its own ring; the farthest N+ is now 18.5 um from a tie, and LVS
 and DRC are clean. The core grew from 15,498 to 19,838 um2.
+
+## Array crosstalk through the output edges
+With all eight channels on one vth line and the output gates on the analog supply, six aggressors
+releasing together moved a victim's v(in) - v(vthl) by 0.321 mV at tt and 0.271 mV at fast_hot
+(the project's limit is 0.2 mV), although no victim toggled. Cause: the six trig loads (200 fF each)
+discharge through the shared vss line within a nanosecond, the victim's local vss bounces by about
+0.4 mV, and the 2 pF filter capacitor, held against that vss, carries the bounce onto vthl. Fix:
+the output gate and the read-back inverter of each channel take their own supply lines (vddo and
+vsso), which meet vdd and vss only at the pads. The shift fell to 0.089 to 0.106 mV at tt.
+
+## No aggressor fired at vth 0.75 V
+A pulse from the 1.0 V baseline to 0.72 V with a 2 ns fall and a 30 ns exponential recovery is
+under a 0.75 V threshold for about 4 ns, while the comparator needs about 17 ns at 30 mV overdrive,
+so none of the six aggressors fired and the crosstalk row could not test that threshold. Fix: each
+aggressor pulse holds its depth for 25 ns, the delay limit, before it recovers.
+
+## Array operating point at slow_cold
+At slow_cold neither gmin nor source stepping found the operating point of the eight-channel array,
+and ngspice's transient fallback, at its 100 ns default step, stopped on a timestep too small. The
+array at tt needed source stepping. Fix: the array decks set `optran 1 1 1 1n 2u 0`, a 1 ns step
+over 2 us, which settles the array with every latch well away from its trip point.
