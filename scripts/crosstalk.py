@@ -121,13 +121,17 @@ rin{channel} in{channel}_src in{channel} 2k""")
 .param vdd={vdd} vth={vth}
 * The array's operating point is found by gmin stepping at some corners and by source stepping
 * at others, and skipping the direct iteration made gmin stepping fail at slow_cold, so ngspice's
-* whole sequence is kept.
-.options klu itl2=200
+* whole sequence is kept. The DAC's cascode nodes behind switches that are off float in DC, and
+* at slow_cold that left the matrix singular until every node got 1 TOhm to ground (1 pA at the
+* supply, against 40 pA of gate current a sink).
+.options klu itl2=200 rshunt=1e12
 
 vsup vdd 0 {{vdd}}
 vdig vdig 0 {{vdd}}
 iref vdd iref 1u
-cref iref 0 1p
+* 10 pF at iref, a pad and a real source; with 1 pF the transient at slow_cold stopped on a
+* timestep too small at iref while the aggressors recovered
+cref iref 0 10p
 
 * threshold through 2 kOhm
 vthr vth_src 0 {{vth}}
