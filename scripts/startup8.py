@@ -1,6 +1,7 @@
 """Start-up of the array's shared references, seen as the far channels' DAC current after a supply ramp."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,8 +17,16 @@ FINAL_WINDOW = 30e-6
 FINAL_DRIFT = 0.002
 
 
+TRIM_RTL = fixture.ROOT / "rtl" / "lipcom8_trim.sv"
+
+
 def settle_wait_clocks():
-    return int(os.environ.get("SETTLE_WAIT_CLOCKS", "2400"))
+    """The settle wait of the array's trim search, from its RTL."""
+    text = TRIM_RTL.read_text()
+    match = re.search(r"^\s*localparam int unsigned SETTLE_WAIT_CLOCKS = (\d+);", text, flags=re.M)
+    if not match:
+        raise measure.MeasurementError(f"{TRIM_RTL} has no SETTLE_WAIT_CLOCKS localparam")
+    return int(match.group(1))
 
 
 def deck(vdd, vth, ramp):
