@@ -7,6 +7,9 @@ LIPCOM hysteresis from up and down input ramps at 2 mV/us
 vsup vdd 0 {vdd}
 vdig vdig 0 {vdd}
 iref vdd iref 1u
+* a pad and a real source put about 1 pF on iref; without it the run at slow_cold, 1.32 V,
+* vth 0.75 V stopped on a timestep too small at iref
+cref iref 0 1p
 
 * ramp from 15 mV below vth to 15 mV above and back, 2 mV/us
 vthr vth_src 0 {vth}
