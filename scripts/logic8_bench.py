@@ -22,6 +22,12 @@ SYNC_CLOCKS = 3
 DECISION_CLOCKS = 256
 VOTE_FIRST = 128
 
+# The far DACs' current needs 46.7 us after the supply reaches 90 % to stay within 1 % of its
+# final value (array start-up bench, fast_hot, 1 us ramp, the slowest of the three corners). With
+# trim_en raised at power-up, the first vote of magnitude bit 4 must come no earlier at the
+# fastest clock.
+REFERENCE_SETTLE_US = 46.7
+
 # Two channels near each end of the range in every spread. Spread A puts 24.0 mV exactly on a
 # trial level, and spread B keeps every offset at least a quarter step clear of them for the
 # noise case.
@@ -177,13 +183,20 @@ def main():
         print(f"trim clocks {sorted(trim)} and {len(residuals)} residuals over the runs", file=sys.stderr)
         return 1
 
+    first_vote = SYNC_CLOCKS + settle + DECISION_CLOCKS + VOTE_FIRST
+    checks += 1
+    if first_vote * FAST_CLOCK_NS / 1000 < REFERENCE_SETTLE_US:
+        print(f"FAIL the first DAC vote at {first_vote * FAST_CLOCK_NS / 1000:.1f} us at 40 MHz comes before "
+              f"the shared reference settles ({REFERENCE_SETTLE_US} us)")
+        failures += 1
+
     print(f"runs = {len(runs)}")
     print(f"checks = {checks}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
     print(f"trim_clocks = {trim.pop()}")
     print(f"settle_wait_clocks = {settle}")
-    print(f"first_vote_clock = {SYNC_CLOCKS + settle + DECISION_CLOCKS + VOTE_FIRST}")
+    print(f"first_vote_clock = {first_vote}")
     print(f"residual_max_mv = {max(residuals):.3f}")
     return 0
 
