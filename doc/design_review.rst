@@ -8,8 +8,11 @@ from a second reading of the plan and were checked with the first-cut circuit. C
 come from a reading of the first cut and of its clean-clone sign-off run, block by block. Cases
 21 to 28 come from a reading of the second landing, with more mismatch draws, 100-sample offset
 runs in both views, the DAC's operating points at 1.08 V and pulses near the application limit.
-Cases 33 to 37 come from a reading of the drawn leaves, with the step over mismatch and the
-headroom bench run at the crossings of the ranges and another draw of the trim rows.
+Cases 29 to 32 come from a reading of the array plan, and cases 33 to 37 from a reading of the
+drawn leaves, with the step over mismatch and the headroom bench run at the crossings of the ranges
+and another draw of the trim rows. Cases 38 to 41 come from a second reading of the array plan,
+with its budgets worked on operating points of the landed netlists. The array's rows are in
+signoff/lipcom8.toml.
 
 .. list-table::
    :header-rows: 1
@@ -239,6 +242,40 @@ headroom bench run at the crossings of the ranges and another draw of the trim r
      - The trim bench sweeps coarse to fine about the expected trip points (46 s a sample at tt,
        from 72 s), and the step bench sweeps 1 mV about each expected balance point.
      - clean-clone ``.ci/run``: 23 min 40 s on 8 cores (913edd1)
+   * - 29
+     - Eight channels share one threshold line (2 kOhm, about 1.3 pF). Each firing channel pulls
+       3 to 5 fC from vth, so seven firing together dip it by 16 to 27 mV, and 3 to 10 mV reaches a
+       victim held 1 mV inside its band. On eight of the landed channels with six firing 250 mV
+       pulses, a triggered victim 1 mV below its release point released at every corner.
+     - serious
+     - Each channel has a local threshold filter, 100 kOhm of rppd and 2 pF of MIM capacitor,
+       which carries the vth gate and both trim-mode switches. The crosstalk bench then found the
+       victims' v(in) - v(vthl) moving by up to 0.32 mV from the ground bounce of six output edges
+       through the filter capacitor, so the output gates and read-back inverters got supply lines
+       of their own (vddo, vsso).
+     - rows ``crosstalk``, ``crosstalk_shift`` (six aggressors, vth 0.75 and 0.97 V, every corner)
+       and ``array_delay`` (all eight firing); one aggressor in ``make crosstalk8``, recorded in
+       doc/datasheet.md
+   * - 30
+     - 60 uW a channel cannot be met, since only about 5.3 uA of the bias can be shared and a
+       channel needs about 52 uA.
+     - serious
+     - The array is budgeted at 64 uW a channel, with three tail legs a channel.
+     - row ``array_power``
+   * - 31
+     - Searching the eight channels in turn takes 308 us of simulated time on about 2,900 devices.
+     - serious
+     - rtl/lipcom8_trim.sv runs all eight searches on one clock and decision counter, with a
+       synchroniser, vote counter and word for each channel: 3,939 clocks with the settle wait.
+     - rows ``array_logic``, ``array_residual``, ``array_reset`` and the array flow rows; the whole
+       array with the search in the loop in ``make whole8``, recorded in doc/datasheet.md
+   * - 32
+     - The shared vbu carries the sink gates of eight DACs and only iref charges it, so a search
+       started soon after power-up takes its first DAC decision with a unit current several %
+       short.
+     - minor
+     - The search waits 2,400 clocks before its first decision (case 38).
+     - row ``array_startup``; planted fault ``settle_wait_short``
    * - 33
      - At ff_cold_high (ff, 1.32 V, -20 C, low-value passives) the smallest step over five mismatch
        samples is 0.636 mV. The nominal step runs from 0.670 mV there to 0.922 mV at ss_hot_high,
@@ -285,3 +322,40 @@ headroom bench run at the crossings of the ranges and another draw of the trim r
      - Open. The segmented DAC of case 33 is 318.5 by 214.4 um and still needs a compact redraw
        before the channel tile is drawn.
      - none yet
+   * - 38
+     - vbu carries 521 sink gates (about 89 pF) behind a reference diode of about 11.5 uS, so it
+       takes about 60 us to settle to 0.4 mV, and a search with its wait takes 3,500 to 3,900
+       clocks.
+     - minor
+     - The array start-up bench gives 42.0 us at tt and 46.7 us at fast_hot (1 us ramp) for the far
+       DACs' current to stay within 1 %. The wait of 2,400 clocks puts the first DAC decision at
+       69.7 us at 40 MHz, 1.49 times the slowest, where the error is 0.11 %. The datasheet gives
+       the trim time at 1 and 40 MHz.
+     - row ``array_startup`` (every corner, 1 and 100 us ramps); ``make whole8``
+   * - 39
+     - The unit current moves 0.95 to 1.35 %/mV of ground difference between the reference legs
+       and a DAC, and the gates on vbu leak about 21 nA of iref at fast_hot with eight DACs, while
+       the worst steps over mismatch leave about 5.5 % of the window.
+     - serious
+     - The DAC sinks and the reference legs return on vssd, which carries only their current and
+       meets vss at the references. The far DACs sit 0.23 to 0.25 mV above the reference legs,
+       and the gate current on vbu is 20.4 nA at fast_hot, both in the step rows' runs.
+     - rows ``array_step_min`` (fast_hot, vth 1.0 V) and ``array_step_max`` (slow_cold, vth
+       0.75 V) on channels 0 and 7, without mismatch
+   * - 40
+     - The array's CI slice as planned does not fit in about 50 CPU-minutes: the step at two far
+       channels at three corners alone costs 48 to 74.
+     - serious
+     - The far channels' step comes from a reduced array (all eight DACs and the shared references,
+       one whole channel and seven stand-ins without a core) in one transient whose servo finds
+       the balance of each level. Only the six-aggressor crosstalk runs in CI, and every array
+       bench runs under KLU.
+     - clean-clone ``.ci/run``; the array configuration's run times
+   * - 41
+     - At vth 0.75 V a 250 mV pulse from the 1.0 V baseline never reaches the trigger point, so no
+       aggressor fires and the crosstalk row tests nothing there.
+     - serious
+     - Aggressors are driven to 0.72 V at both thresholds, and the bench checks that each one's
+       trigger rose and fell. A 30 ns exponential recovery alone left them under 0.75 V for about
+       4 ns, so each pulse holds its depth for 25 ns first.
+     - row ``crosstalk`` (``aggressors_fired``)

@@ -489,3 +489,13 @@ At slow_cold neither gmin nor source stepping found the operating point of the e
 and ngspice's transient fallback, at its 100 ns default step, stopped on a timestep too small. The
 array at tt needed source stepping. Fix: the array decks set `optran 1 1 1 1n 2u 0`, a 1 ns step
 over 2 us, which settles the array with every latch well away from its trip point.
+
+## Hysteresis run stopped at the iref node
+With the threshold filter in the channel, the hysteresis deck at slow_cold, 1.32 V, vth 0.75 V
+stopped 26 us into its ramp on a timestep too small at the iref node, in the clean-clone run of
+31881a8. Cause: the deck drove iref from an ideal current source with nothing else on the node, as
+the command benches had stopped doing (scripts/fixture.py puts 1 pF there). Fix: the deck has
+1 pF at iref too, for a pad and a real source. The run then gave 4.773 mV. The array's crosstalk
+bench needed 10 pF at iref for the same trouble at slow_cold. The far-channel step bench, which
+stopped the same way at slow_cold with vth 1.0 V, has 10 pF too; that run is not part of CI and
+was not repeated.
