@@ -130,8 +130,8 @@ The model bench fits the model's parameter file from the extracted transistors a
 overdrives, the output stretch and the noise from .noise) and compares the model with the
 transistors at thresholds of 0.78 and 0.97 V and five words with half off, none of them used for
 the fit. It runs at tt for the specification's row and at slow_cold and fast_hot for the project
-row model_corners, and took 323 to 402 CPU seconds a corner in the CI run. Its S-curve scan with
-the model's noise on returns 0.183 mV of noise and 0.002 mV of offset at tt, where the model was
+row model_corners, and took 486 to 525 s a corner in the CI run, on a machine loaded with other runs. Its S-curve scan with
+the model's noise on returns 0.182 mV of noise and 0.004 mV of offset at tt, where the model was
 given 0.185 mV and 0 mV.
 
 The search (rtl/lipcom_trim.sv) goes through the stock OpenROAD flow at 40 MHz in 252 standard

@@ -150,8 +150,8 @@ Delay against overdrive, taken on the transistors for the model's parameter file
 ![Delay](datasheet_delay.png)
 
 Trigger probability as the model's threshold is scanned across its trigger point with its input
-noise on, and the error function fitted to it. The fit returns 0.187 mV of noise where the model
-was given 0.189 mV, and an offset within 0.001 mV of the given one:
+noise on, and the error function fitted to it. The fit returns 0.182 mV of noise where the model
+was given 0.185 mV, and an offset within 0.004 mV of the given one (tt):
 
 ![S-curve](datasheet_scurve.png)
 
