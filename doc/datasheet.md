@@ -12,9 +12,9 @@ at the threshold. After trim the residual offset is at most 1 mV.
 
 ### Power-up and reset
 The bias is a self-biased constant-gm core with its own start-up circuit, and needs no enable. It
-settles within 5 us of the supply reaching 90 % of its value (start-up bench, worst case 4.80 us at
+settles within 5 us of the supply reaching 90 % of its value (start-up bench, worst case 4.98 us at
 slow_cold with a 100 us ramp). The DAC reference (vbu) is charged by iref alone through every DAC
-sink gate and takes longer, at most 7.75 us (tt, 1 us ramp). `rst_n` is asynchronous and active low. It clears the trim word to
+sink gate and takes longer, at most 7.73 us (fast_hot, 1 us ramp). `rst_n` is asynchronous and active low. It clears the trim word to
 sign 0, magnitude 0 and half off, which leaves the DAC off, and clears `done`. Hold it low until
 the supply is in range. Its inputs may be unknown before and during reset, and every output of
 the search is defined on the first clock after the release (logic bench, reset test).
@@ -184,8 +184,8 @@ fast_hot) on top, `vth` must sit at least 10.0 mV below the input's baseline. Wi
 can stay high after a pulse, since the input never returns above the release point, or toggle on
 the noise of the baseline.
 
-A pulse must reach past the trigger point for long enough to flip the comparator, and the 13 to
-21 ns delay sets how far. With a 2 ns fall and `vth` 20 mV below the baseline, every pulse from
+A pulse must reach past the trigger point for long enough to flip the comparator, and the 14 to
+22 ns delay sets how far. With a 2 ns fall and `vth` 20 mV below the baseline, every pulse from
 46 mV deep (26 mV past vth) triggers once and releases cleanly at every corner with a 20 ns
 exponential recovery. With a 30 ns recovery the same holds from 43 mV deep (23 mV past vth), and
 with a 50 ns recovery from 40 mV deep (20 mV past vth), at every corner (pulse bench, depths 10 to
