@@ -241,9 +241,11 @@ own bias, and its figures above are those of that top.
 Each channel's vth gate and both trim-mode switches sit behind 100 kOhm of rppd with 2 pF of MIM
 capacitor to ground (a 200 ns pole). A firing channel pulls 3 to 5 fC out of the vth side of its
 pair, and the filter keeps that charge on the channel's own capacitor instead of the shared line.
-The channel then sees its own threshold dip by about 1.5 mV while it is triggered anyway, and the
-shared line moves well under a millivolt even with six channels firing. A step on the vth pin
-settles within about 1 us to 0.3 mV. The filter adds kT/C of about 45 uV rms at the vth gate.
+The channel then sees its own threshold dip by about 1.6 mV (by hand) while it is triggered
+anyway, and the shared line dipped by 0.46 to 0.78 mV at the far taps with six channels firing
+(crosstalk bench). A step on the vth pin settles within about 1 us to 0.3 mV. By hand the filter
+adds a kT/C of about 45 uV rms at the vth gate. The .noise figure at tt stayed at 0.167 mV to three
+digits, where 45 uV would add about 6 uV, and that was not traced.
 
 ### Floorplan
 The channels stand side by side at a 330 um pitch (the drawn DAC is 318.5 um wide) with the
