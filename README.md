@@ -37,14 +37,13 @@ and is a majority vote over the last 127 of them.
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` of commit 31881a8 with an empty HOME
+Every figure below comes from one clean-clone `.ci/run` of commit 40ed91e with an empty HOME
 (`make check`, which runs `signoff run` on signoff/lipcom.toml, signoff/lipcom8.toml,
-signoff/lipcom_core.toml and signoff/lipcom_crossings.toml), except the hysteresis row. In that run
-one hysteresis run (slow_cold, 1.32 V, vth 0.75 V) stopped on a timestep too small at the iref
-node, so lipcom ended SIGNOFF FAIL on that row and on the fault that it catches, and every other
-row of every configuration was met. The hysteresis deck now has 1 pF at iref, as the command
-benches have, and the row's worst figure is that run's, from `signoff sim` on b03a329 (the other
-17 runs are those of the clean-clone run). All four leaves
+signoff/lipcom_core.toml and signoff/lipcom_crossings.toml). Every configuration ended SIGNOFF
+PASS, and the run took 37 min 19 s on 8 cores, against the 30-minute aim. An earlier clean-clone
+run of 31881a8 gave the same figures, except that one hysteresis run (slow_cold, 1.32 V, vth
+0.75 V) stopped there on a timestep too small at the iref node, before the hysteresis deck got
+1 pF at iref as the command benches have. All four leaves
 are the extracted layout (capacitance only) in every figure. Only the kit's standard cells (the
 DAC's inverters and decoder gates, the read-back inverter and the benches' word buffers) stay
 schematic, which is why signoff calls the figures "met on the schematic". Each row is the worst
@@ -130,7 +129,7 @@ The model bench fits the model's parameter file from the extracted transistors a
 overdrives, the output stretch and the noise from .noise) and compares the model with the
 transistors at thresholds of 0.78 and 0.97 V and five words with half off, none of them used for
 the fit. It runs at tt for the specification's row and at slow_cold and fast_hot for the project
-row model_corners, and took 486 to 525 s a corner in the CI run, on a machine loaded with other runs. Its S-curve scan with
+row model_corners, and took 421 to 447 s a corner in the CI run. Its S-curve scan with
 the model's noise on returns 0.182 mV of noise and 0.004 mV of offset at tt, where the model was
 given 0.185 mV and 0 mV.
 
@@ -247,8 +246,8 @@ from the locked signoff/lipcom8.limits.toml). The core, the DAC and the output g
 extracted layout, and the shared references, the threshold filter and the wiring between blocks
 are schematic (the wiring as resistors and cparasitic loads from the floorplan).
 
-The array's rows, from the signoff/lipcom8.toml part of the clean-clone `.ci/run` of 31881a8
-(SIGNOFF PASS):
+The array's rows, from the signoff/lipcom8.toml part of the same clean-clone run of 40ed91e
+(SIGNOFF PASS, 418 s of its 37 min 19 s):
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -258,7 +257,7 @@ The array's rows, from the signoff/lipcom8.toml part of the clean-clone `.ci/run
 | power a channel, shared references counted in, full-scale trim | at most 64 uW | 62.92 uW | tt |
 | trim step of the far channels 0 and 7 | 0.65 to 1.0 mV | 0.716 to 0.885 mV | fast_hot, vth 1.0 V and slow_cold, vth 0.75 V |
 | far DAC current error at the first DAC decision, 1 and 100 us ramps | at most 1 % | 0.106 % | fast_hot, 1 us ramp |
-| array logic bench, eight real-number models (RTL) | 0 failures | 0 of 5,333 checks | 14 runs |
+| array logic bench, eight real-number models (RTL) | 0 failures | 0 of 5,334 checks | 14 runs |
 | largest residual in the array logic bench | at most 1 mV | 0.400 mV | |
 | outputs unknown after reset (RTL) | 0 | 0 | |
 | array search in the OpenROAD flow at 40 MHz: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 12.24 ns, 0.100 ns | slow and fast, 5 % derate |

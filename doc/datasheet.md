@@ -76,7 +76,7 @@ share one threshold line (see the eight-channel array below).
 
 ## Electrical characteristics
 
-All figures come from one clean-clone `.ci/run` of commit 31881a8, except the hysteresis row at slow_cold, 1.32 V, vth 0.75 V, which stopped there on a timestep too small and comes from `signoff sim` on b03a329 (README, Results). Corners are tt (1.2 V, 27 C),
+All figures come from one clean-clone `.ci/run` of commit 40ed91e, in which every configuration ended SIGNOFF PASS. Corners are tt (1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.08 V, 85 C, low).
 Where a row names supplies or thresholds, min and max are taken over those as well, and typical is
 tt at 1.2 V. The core, the bias, the DAC and the output gate are the extracted layout (capacitance
@@ -299,9 +299,9 @@ that 46.7 us.
 
 ### Results
 
-Every figure below comes from the signoff/lipcom8.toml part of one clean-clone `.ci/run` of
-commit 31881a8 with an empty HOME, which ended SIGNOFF PASS for the array (its rows took 502 s on
-8 cores, beside the other configurations' work). The core, the DAC and the output gate are the
+Every figure below comes from the signoff/lipcom8.toml part of the clean-clone `.ci/run` of
+commit 40ed91e with an empty HOME, which ended SIGNOFF PASS for the array (its rows took 415 s on
+8 cores and its planted fault 3 s). The core, the DAC and the output gate are the
 extracted layout in every transistor row. The shared references, the threshold filter, the wiring
 and the kit's standard cells are schematic.
 
@@ -314,7 +314,7 @@ and the kit's standard cells are schematic.
 | largest trim step of channels 0 and 7 | slow_cold, vth 0.75 V, other words at full scale | at most 1.0 mV | 0.885 mV | both channels |
 | smallest trim step of channels 0 and 7 | fast_hot, vth 1.0 V, other words at full scale | at least 0.65 mV | 0.716 mV | both channels |
 | far DAC current error at the first DAC decision | 1 and 100 us supply ramps, every corner | at most 1 % | 0.106 % | fast_hot, 1 us ramp |
-| array logic bench, failed checks | 14 runs, eight real-number models, aborts at 1 and 40 MHz, power-up with trim_en high, clock stopped | 0 | 0 of 5,333 | |
+| array logic bench, failed checks | 14 runs, eight real-number models, aborts at 1 and 40 MHz, power-up with trim_en high, clock stopped | 0 | 0 of 5,334 | |
 | largest residual in the array logic bench | ideal comparators with offsets over the trim range | at most 1 mV | 0.400 mV | |
 | outputs unknown after reset (RTL) | | 0 | 0 | |
 | routing and DRC violations of the array search in the OpenROAD flow | 40 MHz | 0 | 0 | |
