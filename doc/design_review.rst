@@ -350,7 +350,8 @@ signoff/lipcom8.toml.
        one whole channel and seven stand-ins without a core) in one transient whose servo finds
        the balance of each level. Only the six-aggressor crosstalk runs in CI, and every array
        bench runs under KLU.
-     - clean-clone ``.ci/run``; the array configuration's run times
+     - clean-clone ``.ci/run`` of 40ed91e: 37 min 19 s on 8 cores, of which the array's
+       configuration took 418 s; the 30-minute aim is not met
    * - 41
      - At vth 0.75 V a 250 mV pulse from the 1.0 V baseline never reaches the trigger point, so no
        aggressor fires and the crosstalk row tests nothing there.
