@@ -118,7 +118,7 @@ sigma: rtl layout
 	cat $(SIGMA_OUT)/sigma.txt
 
 # The whole array with the array search in the loop at tt, two mismatch samples with the leaves
-# extracted, outside CI (about an hour, one thread a sample)
+# extracted, outside CI, one thread a sample (the one run so far did not finish in 2.5 hours)
 WHOLE8_SEED ?= 1
 whole8: rtl layout
 	mkdir -p $(BUILD)

@@ -284,8 +284,8 @@ the two crossings that CI leaves out (doc/crossings.md).
 For the array, `make logic8` and `make flow8` run the array search's logic bench and its flow
 alone, `make crosstalk8` runs the crosstalk bench with a single aggressor at the three corners
 and both thresholds, and `make whole8` runs the whole array with the array search in the loop at
-tt on two mismatch samples (about an hour and a half). Neither of the last two is part of CI, and
-doc/datasheet.md records both.
+tt on two mismatch samples. Neither of the last two is part of CI, and doc/datasheet.md records
+both (the one run of `make whole8` did not finish in 2 h 29 min).
 
 CI (`.ci/run`) installs what it uses and calls `make check`.
 

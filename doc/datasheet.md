@@ -335,3 +335,17 @@ current 19.6 % short at its first decision at fast_hot.
 With one aggressor (`make crosstalk8`, on commit cc85df4, which has the same netlists and crosstalk
 bench) no victim toggled at any corner or threshold, the aggressor fired every time, and the shift
 was 0.025 to 0.042 mV with the shared line dipping 0.08 to 0.13 mV at the victims' taps.
+
+### Whole array with the search in the loop
+`make whole8` runs benches/whole8.sp: the whole array with the array search in Icarus through
+d_cosim, at tt, two mismatch samples (seed 1), with the core, the DAC and the output gate
+extracted. The supply ramps from zero in 1 us, trim_en is high from 3 to 103 us, and every input
+is then ramped 15 mV either side of vth at 2 mV/us to find each channel's trip points. It prints
+each channel's trim level and its residual, the centre of its two trip points less vth.
+
+The one run made so far, on the netlists of cc85df4 (the same as those of 40ed91e), did not
+finish. Its two samples ran for 2 h 29 min on one thread each, about 40 minutes of it at the
+lowest priority beside a CI run, and were then stopped, so no word or residual was recorded. An
+earlier start on the netlists before the output gates got their own supply lines was stopped
+after 33 minutes for the same reason. The schematic view (`--schematic`) is the one to try next,
+since an eight-channel transient ran about 1.5 times faster on the schematics than extracted.
