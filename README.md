@@ -249,18 +249,18 @@ are schematic (the wiring as resistors and cparasitic loads from the floorplan).
 The array's rows, from the signoff/lipcom8.toml part of the same clean-clone run of 40ed91e
 (SIGNOFF PASS, 418 s of its 37 min 19 s):
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| crosstalk, six aggressors to 0.72 V, victims 1 mV inside their band: toggles plus aggressors that did not fire | 0 | 0 | every corner, vth 0.75 and 0.97 V |
-| crosstalk shift of a victim's v(in) - v(vthl) | at most 0.2 mV | 0.149 mV | fast_hot, vth 0.75 V |
-| delay with all eight firing at 30 mV overdrive | at most 25 ns | 21.77 ns | slow_cold |
-| power a channel, shared references counted in, full-scale trim | at most 64 uW | 62.92 uW | tt |
-| trim step of the far channels 0 and 7 | 0.65 to 1.0 mV | 0.716 to 0.885 mV | fast_hot, vth 1.0 V and slow_cold, vth 0.75 V |
-| far DAC current error at the first DAC decision, 1 and 100 us ramps | at most 1 % | 0.106 % | fast_hot, 1 us ramp |
-| array logic bench, eight real-number models (RTL) | 0 failures | 0 of 5,334 checks | 14 runs |
-| largest residual in the array logic bench | at most 1 mV | 0.400 mV | |
-| outputs unknown after reset (RTL) | 0 | 0 | |
-| array search in the OpenROAD flow at 40 MHz: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 12.24 ns, 0.100 ns | slow and fast, 5 % derate |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| crosstalk, six aggressors to 0.72 V, victims 1 mV inside their band: toggles plus aggressors that did not fire | 0 | 0 | every corner, vth 0.75 and 0.97 V | core, DAC, output gate extracted; references, filter, wiring schematic |
+| crosstalk shift of a victim's v(in) - v(vthl) | at most 0.2 mV | 0.149 mV | fast_hot, vth 0.75 V | core, DAC, output gate extracted; references, filter, wiring schematic |
+| delay with all eight firing at 30 mV overdrive | at most 25 ns | 21.77 ns | slow_cold | core, DAC, output gate extracted; references, filter, wiring schematic |
+| power a channel, shared references counted in, full-scale trim | at most 64 uW | 62.92 uW | tt | core, DAC, output gate extracted; references, filter, wiring schematic |
+| trim step of the far channels 0 and 7 | 0.65 to 1.0 mV | 0.716 to 0.885 mV | fast_hot, vth 1.0 V and slow_cold, vth 0.75 V | DACs and one core extracted; references and stand-ins schematic |
+| far DAC current error at the first DAC decision, 1 and 100 us ramps | at most 1 % | 0.106 % | fast_hot, 1 us ramp | DACs extracted; references and stand-ins schematic |
+| array logic bench, eight real-number models (RTL) | 0 failures | 0 of 5,334 checks | 14 runs | RTL and real-number model |
+| largest residual in the array logic bench | at most 1 mV | 0.400 mV | | RTL and real-number model |
+| outputs unknown after reset (RTL) | 0 | 0 | | RTL |
+| array search in the OpenROAD flow at 40 MHz: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 12.24 ns, 0.100 ns | slow and fast, 5 % derate | routed search (flow) |
 
 The planted fault `settle_wait_short` (the search waits only the single channel's 310 clocks) is
 caught by the array logic bench, which holds the first DAC decision to the 46.7 us that the far

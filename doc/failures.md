@@ -499,3 +499,19 @@ the command benches had stopped doing (scripts/fixture.py puts 1 pF there). Fix:
 bench needed 10 pF at iref for the same trouble at slow_cold. The far-channel step bench, which
 stopped the same way at slow_cold with vth 1.0 V, has 10 pF too; that run is not part of CI and
 was not repeated.
+
+## Far-channel step from operating points
+The far-channel step bench first took each level's balance from DC sweeps on the reduced array
+(all eight DACs, the shared references, one whole channel), with the core-less channels' pair
+current as two ideal sinks. Under KLU the operating point failed gmin and source stepping, the
+transient fallback took 70 to 230 s when it worked, and sweep points after a word change fell back
+to full operating points. The ideal sinks also took about 30 Newton iterations a time point during
+start-up, since they pull the load nodes without bound. Fix: the stand-ins keep stage 1's own pair
+with both gates on vth and its tail mirror, and the bench runs one transient in which a servo moves
+channel 7's input to balance its stage-1 outputs at each of the 64 levels.
+
+## Whole-array run did not finish
+`make whole8` (extracted, tt, two mismatch samples) ran for 2 h 29 min on one thread a sample and
+was stopped with no result. Cause: eight extracted channels over 135 us of simulated time cost far
+more than the estimate scaled from the single channel's whole run, and about 40 minutes of it ran
+at the lowest priority beside CI. Not fixed yet; the schematic view is the next attempt.
