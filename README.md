@@ -58,7 +58,7 @@ and max, with its curves.
 | trigger errors at 30 mV overdrive over the threshold range | 0 | 0 | every corner | extracted | met |
 | offset after trim | at most 1.0 mV | 0.68 mV | tt, sample 2 | extracted | met |
 | trim range | at least 20 mV | 22.83 mV | fast_hot, sample 14 | extracted | met |
-| power with full-scale trim | at most 140 uW | 69.8 uW | tt | extracted | met |
+| power with full-scale trim, trig low | at most 140 uW | 69.8 uW | tt | extracted | met |
 | model trip points against the transistors | within 0.5 mV | 0.025 mV | tt | model against extracted | met |
 | smallest trim step | at least 0.65 mV | 0.737 mV | fast_hot, vth 1.0 V | extracted | met |
 | largest trim step | at most 1.0 mV | 0.900 mV | slow_cold, vth 0.75 V | extracted | met |
@@ -73,6 +73,10 @@ and max, with its curves.
 | offset sigma before trim (stretch) | at most 3 mV | 2.64 mV (20 samples) | tt | extracted | met |
 | input-referred noise from .noise (stretch) | at most 0.3 mV | 0.189 mV | fast_hot | extracted | met |
 | core delay, signoff/lipcom_core.toml | at most 25 ns | 21.98 ns | slow_cold | extracted core, lipcom_core.toml | met |
+
+While trig is high, stage 3's output mirror carries about the stage-3 tail current, so the supply
+power is higher than the power row's figure: 89.2 uW at tt with the word at level +31.5, from one
+run outside the clean-clone run (doc/datasheet.md, Electrical characteristics, names it).
 
 Since the last landing the channel has a threshold filter (100 kOhm and 2 pF) in front of its
 vth gate, and its blocks sit one level down, in lipcom_channel. The delay at slow_cold rose by
@@ -254,7 +258,7 @@ The array's rows, from the signoff/lipcom8.toml part of the same clean-clone run
 | crosstalk, six aggressors to 0.72 V, victims 1 mV inside their band: toggles plus aggressors that did not fire | 0 | 0 | every corner, vth 0.75 and 0.97 V | core, DAC, output gate extracted; references, filter, wiring schematic |
 | crosstalk shift of a victim's v(in) - v(vthl) | at most 0.2 mV | 0.149 mV | fast_hot, vth 0.75 V | core, DAC, output gate extracted; references, filter, wiring schematic |
 | delay with all eight firing at 30 mV overdrive | at most 25 ns | 21.77 ns | slow_cold | core, DAC, output gate extracted; references, filter, wiring schematic |
-| power a channel, shared references counted in, full-scale trim | at most 64 uW | 62.92 uW | tt | core, DAC, output gate extracted; references, filter, wiring schematic |
+| power a channel, shared references counted in, every trim at full scale, every trig low | at most 64 uW | 62.92 uW | tt | core, DAC, output gate extracted; references, filter, wiring schematic |
 | trim step of the far channels 0 and 7 | 0.65 to 1.0 mV | 0.716 to 0.885 mV | fast_hot, vth 1.0 V and slow_cold, vth 0.75 V | DACs and one core extracted; references and stand-ins schematic |
 | far DAC current error at the first DAC decision, 1 and 100 us ramps | at most 1 % | 0.106 % | fast_hot, 1 us ramp | DACs extracted; references and stand-ins schematic |
 | array logic bench, eight real-number models (RTL) | 0 failures | 0 of 5,334 checks | 14 runs | RTL and real-number model |

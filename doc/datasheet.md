@@ -94,7 +94,7 @@ only), and the kit's standard cells are their schematics.
 | Trim step, over the 63 steps | vth 0.75 and 1.0 V | 0.737 | 0.781 to 0.817 | 0.900 | mV |
 | Trim step over mismatch, every step of 5 samples | slow_cold and fast_hot, vth 0.75 and 1.0 V | 0.715 | | 0.938 | mV |
 | Trim step over mismatch, every step of 5 samples | ff_cold_high and ss_hot_high (1.32 V), vth 0.75 and 1.0 V | 0.659 | | 0.951 | mV |
-| Supply power, trim at full scale | tt | | 69.8 | | uW |
+| Supply power, trim at full scale | tt, trig low | | 69.8 | | uW |
 | Input-referred noise (estimate from .noise) | normal mode, 2 kOhm source | 0.149 | 0.167 | 0.189 | mV rms |
 | Noise seen by a trim decision (estimate from .noise) | trim mode | 0.140 | 0.156 | 0.176 | mV rms |
 | Start-up settling of the stage bias | 1 and 100 us supply ramps, and from zero current | 0.39 | 1.78 | 4.98 | us |
@@ -104,6 +104,13 @@ only), and the kit's standard cells are their schematics.
 | Smallest clean photomultiplier pulse | vth 20 mV below the baseline, 30 ns recovery | | 43 | 43 | mV deep |
 | Smallest clean photomultiplier pulse | vth 20 mV below the baseline, 50 ns recovery | | 40 | 40 | mV deep |
 | Model trip points against the transistors | thresholds and words not used for the fit | | 0.025 (tt) | 0.069 | mV |
+
+While trig is high, stage 3's output mirror carries about the stage-3 tail current, so the supply
+power is higher than the power row's figure: 89.2 uW at tt with the word at level +31.5 and in 60 mV below
+vth. That figure is from one run outside CI, `signoff sim signoff/lipcom.toml power --corner tt
+--at vth=0.98,1.06` on commit a7e7ceb, whose netlists are those of 40ed91e (core, DAC, bias and
+output gate extracted). The power deck holds in at 1.0 V; the same run gives 69.8 uW at vth 0.98 V,
+and trig stayed low and high in the two runs (a measure added to a copy of each run's deck).
 
 The noise figures are estimates: ngspice has no periodic noise analysis and its devices are
 silent in transient, so both come from .noise at the stage-2 output referred to the input. The
@@ -310,7 +317,7 @@ and the kit's standard cells are schematic.
 | crosstalk: victim toggles plus aggressors that did not fire | six aggressors to 0.72 V (2 ns fall, 25 ns at depth, 30 ns recovery), victims 1 mV inside their band, vth 0.75 and 0.97 V, every corner | 0 | 0 | every run, all six aggressors fired |
 | crosstalk shift: largest move of a victim's v(in) - v(vthl) | same runs | at most 0.2 mV | 0.149 mV | fast_hot, vth 0.75 V (0.076 to 0.117 mV elsewhere) |
 | delay, all eight inputs stepping 30 mV across vth together | vth 1.0 V, 200 fF each, worst of 16 edges | at most 25 ns | 21.77 ns | slow_cold (17.15 ns at tt, 14.48 ns at fast_hot) |
-| power a channel, shared references counted in | tt, 1.2 V, every trim at full scale | at most 64 uW | 62.92 uW | tt (503.4 uW for the array) |
+| power a channel, shared references counted in | tt, 1.2 V, every trim at full scale, every trig low | at most 64 uW | 62.92 uW | tt (503.4 uW for the array) |
 | largest trim step of channels 0 and 7 | slow_cold, vth 0.75 V, other words at full scale | at most 1.0 mV | 0.885 mV | both channels |
 | smallest trim step of channels 0 and 7 | fast_hot, vth 1.0 V, other words at full scale | at least 0.65 mV | 0.716 mV | both channels |
 | far DAC current error at the first DAC decision | 1 and 100 us supply ramps, every corner | at most 1 % | 0.106 % | fast_hot, 1 us ramp |
