@@ -75,8 +75,9 @@ and max, with its curves.
 | core delay, signoff/lipcom_core.toml | at most 25 ns | 21.98 ns | slow_cold | extracted core, lipcom_core.toml | met |
 
 While trig is high, stage 3's output mirror carries about the stage-3 tail current, so the supply
-power is higher than the power row's figure: 89.2 uW at tt with the word at level +31.5, from one
-run outside the clean-clone run (doc/datasheet.md, Electrical characteristics, names it).
+power is higher than the power row's figure: 89.2 uW at tt with the word at level +31.5. That
+figure alone comes from another run, outside CI, which doc/datasheet.md names under Electrical
+characteristics.
 
 Since the last landing the channel has a threshold filter (100 kOhm and 2 pF) in front of its
 vth gate, and its blocks sit one level down, in lipcom_channel. The delay at slow_cold rose by
